@@ -1,10 +1,10 @@
 * Sink steering array
 
-* One unit: 40 nA NMOS sink drawn from the shared node or from vdd
+* One unit: 45 nA NMOS sink drawn from the shared node or from vdd
 .subckt steer_snk_unit vbias sel selb nsh vdd vss
-* Long and wide enough for about 3% current sigma
+* Long and wide enough for about 3% current sigma at 45 nA
 xmu y vbias vss vss sg13_lv_nmos w=1u l=16u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* Minimum switches, at 40 nA they sit in weak inversion
+* Minimum switches, at 45 nA they sit in weak inversion
 xmon nsh sel y vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmoff vdd selb y vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 cw1 y vss 1f

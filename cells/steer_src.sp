@@ -1,10 +1,10 @@
 * Source steering array
 
-* One unit: 40 nA PMOS source steered into the shared node or dumped to vss
+* One unit: 45 nA PMOS source steered into the shared node or dumped to vss
 .subckt steer_src_unit vbias sel selb nsh vdd vss
-* Long and wide enough for about 3% current sigma
+* Long and wide enough for about 3% current sigma at 45 nA
 xmu x vbias vdd vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* Minimum switches, at 40 nA they sit in weak inversion
+* Minimum switches, at 45 nA they sit in weak inversion
 xmon nsh selb x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmoff vss sel x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 cw1 x vss 1f

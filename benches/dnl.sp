@@ -1,0 +1,44 @@
+Steering array currents per code
+
+* Supply and reference
+vdd vdd 0 {vdd}
+vref vrs 0 0.3
+rref vrs vref 10k
+ven en 0 {vdd}
+xref vref en pbias vdd 0 ref
+
+* Bias feeding both arrays, its oscillator current into the shared node diode
+xbias pbias vh nsh vsrc vsnk nbias vdd 0 bias
+xlad vh vl 0 ladder
+xmsh nsh nsh 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* Arrays, sensed on their way into the shared node
+vmsrc nsrc nsh 0
+vmsnk nsh nsnk 0
+xsrc s0 s1 s2 vsrc nsrc vdd 0 steer_src
+xsnk k0 k1 k2 vsnk nsnk vdd 0 steer_snk
+
+* One swept code drives both arrays, whose currents add at the diode
+* and are read apart by their own sense sources
+vcode code 0 0
+bs0 s0x 0 v = {vdd} * (v(code) - 2 * floor(v(code) / 2 + 0.01))
+bs1 s1x 0 v = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 4 + 0.01))
+bs2 s2x 0 v = {vdd} * floor(v(code) / 4 + 0.01)
+rs0 s0x s0 1k
+rs1 s1x s1 1k
+rs2 s2x s2 1k
+rk0 s0x k0 1k
+rk1 s1x k1 1k
+rk2 s2x k2 1k
+
+.control
+dc vcode 0 7 1
+let i_src = i(vmsrc)
+let i_snk = i(vmsnk)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata dnl.dat code i_src i_snk
+.endc
+
+.end
