@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vref vrs 0 0.3
 rref vrs vref 10k
 ven en 0 {vdd}
-xref vref en pbias vdd 0 ref
+xref vref en pbias ng ng vdd 0 ref
 
 * Bias feeding both arrays, its oscillator current into the shared node diode
 xbias pbias vh nsh vsrc vsnk nbias vdd 0 bias

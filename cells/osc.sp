@@ -3,7 +3,7 @@
 .subckt osc vref en range src0 src1 src2 snk0 snk1 snk2 clk_out vdd vss
 
 * Reference and bias
-xref vref en pbias vdd vss ref
+xref vref en pbias ng ng vdd vss ref
 xbias pbias vh nsh vsrc vsnk nbias vdd vss bias
 
 * Thresholds
@@ -29,6 +29,7 @@ cw3 vl vss 10f
 cw4 hi vss 3f
 cw5 lo vss 3f
 cw6 pbias vss 10f
+cw10 ng vss 3f
 cw7 nbias vss 5f
 cw8 vsrc vss 5f
 cw9 vsnk vss 5f

@@ -1,8 +1,8 @@
 * Reference current
 
-* Core with the OTA output and the pass gate on separate pins, so that a
-* bench can break the loop there; the ref cell below ties them together
-.subckt ref_core vref en pbias ng gate vdd vss
+* The OTA output (ng) and the pass gate (gate) are separate pins, so that the
+* ota bench can open the loop there. The top level ties them together.
+.subckt ref vref en pbias ng gate vdd vss
 
 * OTA tail, 1/10 of the pbias diode
 xmt tail pbias vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
@@ -46,8 +46,4 @@ cw1 tail vss 3f
 cw2 o1 vss 3f
 cw3 fb vss 5f
 cw4 sn vss 2f
-.ends ref_core
-
-.subckt ref vref en pbias vdd vss
-xcore vref en pbias ng ng vdd vss ref_core
 .ends ref

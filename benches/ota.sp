@@ -1,0 +1,46 @@
+Reference loop gain, phase margin and headroom
+
+* Supply and reference input
+vdd vdd 0 {vdd}
+vref vrs 0 0.3
+rref vrs vref 10k
+ven en 0 {vdd}
+
+* Reference core with its loop opened between the OTA output and the pass gate
+xref vref en pbias ng gate vdd 0 ref
+lbreak ng gate 1g
+cinj gate inj 1
+vinj inj 0 dc 0 ac 1
+
+* Loads on pbias as in the oscillator
+xbias pbias vh nsh vsrc vsnk nbias vdd 0 bias
+xlad vh vl 0 ladder
+xmsh nsh nsh 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xclo vl vl lo pbias vdd 0 comp_lo
+
+.control
+op
+let vsd = 1000 * (v(xref.tail) - v(ng))
+let margin = vsd - 100
+let ierr = 100 * (v(xref.fb) / v(vref) - 1)
+echo "pair_vsd_mv = $&vsd"
+echo "sd_margin_mv = $&margin"
+echo "iref_error_pct = $&ierr"
+
+* Loop gain is the return at the OTA output against the drive at the pass gate
+ac dec 40 10 1g
+let loop = -v(ng) / v(gate)
+let mag = abs(loop)
+let ph = 180 / pi * cph(loop)
+meas ac fcross when mag=1 fall=1
+meas ac phcross find ph at=fcross
+meas ac gdc find mag at=10
+let pm = 180 + phcross
+let gdb = 20 * log10(gdc)
+let fmhz = fcross / 1e6
+echo "loop_gain_db = $&gdb"
+echo "f_cross_mhz = $&fmhz"
+echo "pm_deg = $&pm"
+.endc
+
+.end

@@ -1,0 +1,32 @@
+Start-up time from en to the fourth rising clock edge, range A
+
+.include $ROOT/cells/osc.sp
+
+* Supply and bench sources through real impedances
+vdd vdd 0 {vdd}
+vref vrs 0 0.3
+rref vrs vref 10k
+ven ens 0 pwl(0 0 100n 0 101n {vdd})
+ren ens en 1k
+vlow lows 0 0
+rlow lows low 1k
+
+xdut vref en low low low low low low low clk_out vdd 0 osc
+cload clk_out 0 53f
+
+* Half-supply reference for the edge thresholds
+rh1 vdd half 1meg
+rh2 half 0 1meg
+
+.option method=gear reltol=1e-4
+.save v(en) v(clk_out) v(half)
+
+.control
+tran 0.5n 3u
+meas tran ten when v(en)=v(half) rise=1
+meas tran tfourth when v(clk_out)=v(half) rise=4
+let tstart = (tfourth - ten) * 1e6
+echo "t_start_us = $&tstart"
+.endc
+
+.end
