@@ -10,7 +10,7 @@ xref vref en pbias ng ng vdd 0 ref
 * Bias feeding both arrays, its oscillator current into the shared node diode
 xbias pbias vh nsh vsrc vsnk nbias vdd 0 bias
 xlad vh vl 0 ladder
-xmsh nsh nsh 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 
 * Arrays, sensed on their way into the shared node
 vmsrc nsrc nsh 0

@@ -3,18 +3,19 @@
 .subckt core ramp dir nsh range_q en vdd vss
 
 * Shared node diode, carries I_osc plus the source array minus the sink array
-xmsh nsh nsh vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* The diode and both copies are 8 um long, so that their drain voltages cost little accuracy
+xmsh nsh nsh vss vss sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 
 * Discharge sink, 1:1 copy of the shared node
-xmdn xd nsh vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmdn xd nsh vss vss sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 * Steered to the ramp while discharging, to vdd while charging, so the sink never collapses
 xsnon ramp dirb xd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsnoff vdd dir xd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* Charge source, NMOS copy into a PMOS diode, long PMOS for output resistance
-xmcn pg nsh vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmpd pg pg vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xmpc xu pg vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+* Charge source, NMOS copy into a PMOS diode, long PMOS for output resistance over the supply
+xmcn pg nsh vss vss sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmpd pg pg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
+xmpc xu pg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
 * Steered to the ramp while charging, to vss while discharging
 xspon ramp dirb xu vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xspoff vss dir xu vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -36,7 +37,7 @@ xca5 ramp vss cap_cmim w=18.2u l=18.2u
 xca6 ramp vss cap_cmim w=18.2u l=18.2u
 xca7 ramp vss cap_cmim w=18.2u l=18.2u
 
-* C_B, 25.6 units for (C_A + C_B)/C_A near 4.2 with four comparator delays in the period
+* C_B, 26 units for (C_A + C_B)/C_A near 4.2, which the four comparator delays in the period ask for
 xcb0 ramp cbp cap_cmim w=18.2u l=18.2u
 xcb1 ramp cbp cap_cmim w=18.2u l=18.2u
 xcb2 ramp cbp cap_cmim w=18.2u l=18.2u
@@ -62,7 +63,7 @@ xcb21 ramp cbp cap_cmim w=18.2u l=18.2u
 xcb22 ramp cbp cap_cmim w=18.2u l=18.2u
 xcb23 ramp cbp cap_cmim w=18.2u l=18.2u
 xcb24 ramp cbp cap_cmim w=18.2u l=18.2u
-xcbf ramp cbp cap_cmim w=14.1u l=14.1u
+xcb25 ramp cbp cap_cmim w=18.2u l=18.2u
 
 * Range switch, below 200 Ohm at ss_cold so that the crossings hardly move
 xmrng cbp range_q vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u

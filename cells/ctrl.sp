@@ -5,7 +5,8 @@
 * Load the compiled controller
 * make ctrl writes this .model line with the absolute path of build/ctrl/ctrl_cosim.vvp, because
 * a d_cosim string expands no environment variable and every run starts in its own folder. The
-* include is relative to this file, which is how both ngspice and signoff resolve it.
+* include is relative to this file, which is how both ngspice and signoff resolve it. ngspice
+* lowercases .model strings, so the checkout path must have no capitals (make ctrl checks it).
 .include ../build/ctrl/ctrl_model.sp
 
 * Set the bridge levels from the corner supply

@@ -11,16 +11,19 @@ xilo lob lo vdd vss sg13g2_inv_1
 xset dir lob dirb en vdd vss sg13g2_nand3_1
 xrst dirb hib dir vdd vss sg13g2_nand2_1
 
-* Range register, loads at en rising and at each start of a charge ramp
-xclk rclk dir en vdd vss sg13g2_and2_1
-xreg rq rqb rclk range vdd vdd vss sg13g2_dfrbp_1
-xdrv range_q rq vdd vss sg13g2_buf_2
+* Range register, holding the plate switch closed while disabled
+* The register resets to range B, so that C_B is discharged with the ramp and charges with it
+* during the first half period. It takes the range pin at each start of a charge ramp, so the plate
+* opens at V_L and holds V_L across C_B, and a later change to range B moves little charge.
+xirng rangeb range vdd vss sg13g2_inv_1
+xreg rq rqb dir rangeb en vdd vss sg13g2_dfrbp_1
+xdrv range_q rqb vdd vss sg13g2_buf_2
 
 * Estimated wire loads
 cw1 hib vss 2f
 cw2 lob vss 2f
 cw3 dirb vss 3f
 cw4 dir vss 8f
-cw5 rclk vss 2f
+cw5 rangeb vss 2f
 cw6 range_q vss 5f
 .ends latch
