@@ -25,11 +25,12 @@ c0 clk0 0 55f
 cp clkp 0 55f
 cm clkm 0 55f
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(clk0) v(clkp) v(clkm)
 
 .control
-tran 0.5n 5u
+tran 1n 5u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

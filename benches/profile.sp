@@ -21,11 +21,12 @@ xdut vref en range step32 dither_en clk_out vdd 0 crane_dither
 * 50 fF load plus the controller's clock pin
 cload clk_out 0 53f
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(en) v(clk_out) v(xdut.tick) v(xdut.src0) v(xdut.src1) v(xdut.src2) v(xdut.snk0) v(xdut.snk1) v(xdut.snk2)
 
 .control
-tran 0.5n 38u
+tran 2n 38u
 let tick = v(xdut.tick)
 let src0 = v(xdut.src0)
 let src1 = v(xdut.src1)

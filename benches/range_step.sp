@@ -11,8 +11,8 @@ ren ens en 1k
 vlow lows 0 0
 rlow lows low 1k
 
-* Range A, then B from 3 us, then A again from 12 us
-vrange rs 0 pwl(0 0 3u 0 3.001u {vdd} 12u {vdd} 12.001u 0)
+* Range A, then B from 4 us, then A again from 14 us
+vrange rs 0 pwl(0 0 4u 0 4.001u {vdd} 14u {vdd} 14.001u 0)
 rrange rs range 1k
 
 xdut vref en range low low low low low low clk_out vdd 0 osc
@@ -22,34 +22,35 @@ cload clk_out 0 53f
 rh1 vdd half 1meg
 rh2 half 0 1meg
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(clk_out) v(half)
 
 .control
-tran 0.5n 16u
+tran 1n 18u
 
 * Settled periods, the last four before each change
-meas tran sa1 when v(clk_out)=v(half) rise=1 td=1.9u
-meas tran sa2 when v(clk_out)=v(half) rise=5 td=1.9u
-meas tran sb1 when v(clk_out)=v(half) rise=1 td=7.8u
-meas tran sb2 when v(clk_out)=v(half) rise=5 td=7.8u
+meas tran sa1 when v(clk_out)=v(half) rise=1 td=2.9u
+meas tran sa2 when v(clk_out)=v(half) rise=5 td=2.9u
+meas tran sb1 when v(clk_out)=v(half) rise=1 td=7.5u
+meas tran sb2 when v(clk_out)=v(half) rise=5 td=7.5u
 let pa = (sa2 - sa1) / 4
 let pb = (sb2 - sb1) / 4
 
 * First three periods after A to B; the first rising edge after the change loads the range
-meas tran u1 when v(clk_out)=v(half) rise=1 td=3u
-meas tran u2 when v(clk_out)=v(half) rise=2 td=3u
-meas tran u3 when v(clk_out)=v(half) rise=3 td=3u
-meas tran u4 when v(clk_out)=v(half) rise=4 td=3u
+meas tran u1 when v(clk_out)=v(half) rise=1 td=4u
+meas tran u2 when v(clk_out)=v(half) rise=2 td=4u
+meas tran u3 when v(clk_out)=v(half) rise=3 td=4u
+meas tran u4 when v(clk_out)=v(half) rise=4 td=4u
 let ab1 = 100 * ((u2 - u1) / pb - 1)
 let ab2 = 100 * ((u3 - u2) / pb - 1)
 let ab3 = 100 * ((u4 - u3) / pb - 1)
 
 * First three periods after B to A
-meas tran d1 when v(clk_out)=v(half) rise=1 td=12u
-meas tran d2 when v(clk_out)=v(half) rise=2 td=12u
-meas tran d3 when v(clk_out)=v(half) rise=3 td=12u
-meas tran d4 when v(clk_out)=v(half) rise=4 td=12u
+meas tran d1 when v(clk_out)=v(half) rise=1 td=14u
+meas tran d2 when v(clk_out)=v(half) rise=2 td=14u
+meas tran d3 when v(clk_out)=v(half) rise=3 td=14u
+meas tran d4 when v(clk_out)=v(half) rise=4 td=14u
 let ba1 = 100 * ((d2 - d1) / pa - 1)
 let ba2 = 100 * ((d3 - d2) / pa - 1)
 let ba3 = 100 * ((d4 - d3) / pa - 1)

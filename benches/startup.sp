@@ -18,11 +18,12 @@ cload clk_out 0 53f
 rh1 vdd half 1meg
 rh2 half 0 1meg
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(en) v(clk_out) v(half)
 
 .control
-tran 0.5n 3u
+tran 1n 8u
 meas tran ten when v(en)=v(half) rise=1
 meas tran tfourth when v(clk_out)=v(half) rise=4
 let tstart = (tfourth - ten) * 1e6

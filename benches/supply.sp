@@ -28,11 +28,12 @@ c1 clk 0 53f
 c2 clklo 0 53f
 c3 clkhi 0 53f
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(clk) v(clklo) v(clkhi) i(vdd)
 
 .control
-tran 0.5n 5u
+tran 1n 5u
 
 * Mean period over the eight clocks after 2.5 us, when the bias has settled
 meas tran t1 when v(clk)=0.6 rise=1 td=2.5u

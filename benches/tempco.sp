@@ -18,28 +18,29 @@ cload clk_out 0 53f
 rh1 vdd half 1meg
 rh2 half 0 1meg
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(clk_out) v(half)
 
 .control
 * Mean frequency over eight clocks after 2.5 us at each temperature, kept as
 * variables because every run starts a new plot
 option temp=25
-tran 0.5n 5u
+tran 1n 5u
 meas tran a1 when v(clk_out)=v(half) rise=1 td=2.5u
 meas tran a2 when v(clk_out)=v(half) rise=9 td=2.5u
 let fnom = 8 / (a2 - a1)
 set fnom = "$&fnom"
 
 option temp=-20
-tran 0.5n 5u
+tran 1n 5u
 meas tran c1 when v(clk_out)=v(half) rise=1 td=2.5u
 meas tran c2 when v(clk_out)=v(half) rise=9 td=2.5u
 let fcold = 8 / (c2 - c1)
 set fcold = "$&fcold"
 
 option temp=110
-tran 0.5n 5u
+tran 1n 5u
 meas tran h1 when v(clk_out)=v(half) rise=1 td=2.5u
 meas tran h2 when v(clk_out)=v(half) rise=9 td=2.5u
 let fhot = 8 / (h2 - h1)

@@ -18,18 +18,18 @@ CTRL_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 .PHONY: ctrl ctrl-check ctrl-cosim
 
 # Write the d_cosim model of the compiled controller
-# ngspice expands no environment variable inside a .model string, so the line is written on every
-# build with the absolute path of this checkout. cells/ctrl.sp includes it. ngspice also lowercases
-# every string of a .model line, so a checkout path with capitals is refused here rather than left
-# to fail as a missing .vvp in each run.
+# ngspice expands no environment variable inside a .model string and lowercases it, so the .vvp is
+# copied to a lowercase folder named by its own checksum, which stays right for any checkout path
+# and for several checkouts on one machine. cells/ctrl.sp includes the model line.
+CTRL_SHARED ?= /tmp/crane_dither_ctrl
+
 ctrl: $(CTRL_BUILD)/ctrl_cosim.vvp
-	@if [ "$(CTRL_BUILD)" != "$$(printf '%s' '$(CTRL_BUILD)' | tr A-Z a-z)" ]; then \
-	    echo "ctrl: ngspice would lowercase the path $(CTRL_BUILD); use a checkout path without capitals" >&2; \
-	    exit 1; \
-	fi
-	printf '%s\n' '* Dither controller cosimulation model' \
+	sum=$$(sha1sum $(CTRL_BUILD)/ctrl_cosim.vvp | cut -c1-16); \
+	dir=$(CTRL_SHARED)/$$sum; \
+	mkdir -p $$dir && cp $(CTRL_BUILD)/ctrl_cosim.vvp $$dir/ctrl_cosim.vvp && \
+	printf '%s\n' '* Dither controller cosimulation model, written by make ctrl' \
 	    '.model ctrl_vvp d_cosim simulation="ivlng" delay=100p' \
-	    '+ sim_args=["$(CTRL_BUILD)/ctrl_cosim.vvp"]' > $(CTRL_BUILD)/ctrl_model.sp
+	    "+ sim_args=[\"$$dir/ctrl_cosim.vvp\"]" > $(CTRL_BUILD)/ctrl_model.sp
 
 # Compile the cosimulation top for ivlng
 # ctrl_cosim.sv goes first so that its timescale also covers ctrl.sv.

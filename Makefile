@@ -1,0 +1,39 @@
+# crane-dither
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/crane_dither.toml
+CORNER ?= tt
+PROFILE_DIR := build/signoff/crane_dither.sim.profile/spec/profile/tt
+
+.PHONY: all test signoff profile profile-plot segment bench-% crossings
+
+all: ctrl
+
+include make/*.mk
+
+# Unit tests of the measurement code
+test:
+	$(PYTHON) -m unittest discover -s tests -v
+
+# Whole sign-off run
+signoff: ctrl
+	$(SIGNOFF) run $(CONFIG)
+
+# Profile at tt with the controller, and its plot
+profile: ctrl
+	$(SIGNOFF) sim $(CONFIG) profile --corner tt
+	$(PYTHON) -m measure.plot_profile $(PROFILE_DIR)/profile_steps.csv build/profile_tt.png
+
+profile-plot:
+	$(PYTHON) -m measure.plot_profile $(PROFILE_DIR)/profile_steps.csv doc/profile_tt.png
+
+# Head resistance of one R_w segment at the corners that bound the centre frequency
+segment:
+	$(SIGNOFF) sim $(CONFIG) segment --corner tt
+	$(SIGNOFF) sim $(CONFIG) segment --corner ss_hot
+	$(SIGNOFF) sim $(CONFIG) segment --corner ff_cold
+
+# One bench at one corner, for example make bench-dnl CORNER=ss_cold
+bench-%: ctrl
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)

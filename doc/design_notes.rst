@@ -1,0 +1,65 @@
+Design notes
+============
+
+Each entry is a failure found while designing, with its cause and its fix. Figures come from
+schematic runs of ``signoff sim`` at the corner named.
+
+Shared node left open
+---------------------
+The first transient of the whole oscillator held the ramp near 3 mV. The oscillator current of the
+bias cell was wired to a net named ``ish`` at the top level, while the core and both arrays used
+``nsh``, so the shared node diode carried no current. The bias output now connects to ``nsh``.
+
+Unit bias lines too slow to settle
+----------------------------------
+freq_a at tt read 1.88% up and 2.79% down, while the clock at code +7 was still speeding up at the
+end of the 5 us run. The RC filters on the unit bias lines (200 kOhm, 2 pF) start from the disabled
+state and took about 2 us to settle. They are now 100 kOhm and 1 pF, which still filters above
+1.6 MHz.
+
+Source and sink units unequal
+-----------------------------
+The dnl bench at tt read a source LSB of 39.7 nA against a sink LSB of 48.8 nA, so the deviation
+was lopsided. The feed devices of the two unit bias diodes differ in type and drain voltage. The
+source feed was widened from 0.5 to 0.6 um and the sink feed narrowed from 1 to 0.9 um. freq_a at tt
+then read 2.76% up and 2.77% down.
+
+First range-B period after a change
+-----------------------------------
+range_step at tt read the first range-B period 41% longer than the settled one. C_B had floated
+with no charge since start-up, so closing its plate switch at V_L pulled the ramp down by about
+0.27 V. The range register now resets to range B while en is low, so C_B is discharged with the
+ramp and charged with it in the first half period, and the plate first opens at V_L. The first half
+period after en is therefore a range-B one, which start-up absorbs (2.68 us at tt).
+
+Ramp currents follow the supply
+-------------------------------
+supply at tt read a 1.92% change of frequency over 1.08 to 1.32 V against the 1% limit. A DC run
+of the core showed the charge current rising by 7.6% over the supply range and the discharge
+current by 2.6%. The NMOS copy that feeds the PMOS diode and the PMOS mirror both see the whole
+supply change across their drains. The shared node diode, its copies and the charge mirror were
+lengthened to 8 um, which cut the charge current's rise to 5.3%. A cascode on the charge path is the
+next step (see attempts.rst).
+
+Reference offset
+----------------
+The ota bench at tt reads Iref 1.3% below Vref/R_ref, against a budget of 1%. The OTA's mirror load
+sees 0.3 V on its diode and 0.59 V on its output, and its gain is only 32 dB, so the drain mismatch
+appears as about 4 mV of offset. R_ref was shortened to centre Iref at 10 uA. The frequency does not
+depend on Iref, because R_ref cancels. A cascoded load would remove the offset.
+
+Controller clock counted twice
+------------------------------
+The first d_cosim runs counted every clock edge twice. adc_bridge reports an unknown state while
+the input lies between 0.3·vdd and 0.7·vdd, and the controller took the return from unknown to one
+as a second rising edge. The cosimulation wrapper holds each input's last known level while it is
+unknown.
+
+Controller never reset in the profile
+-------------------------------------
+The first profile run read the same code on all 145 clocks, and the controller's tick output never
+moved. d_cosim passes the inputs to the logic only when one of them changes. In the profile bench en
+rises before the first clock edge, so the first event already carried en high, the asynchronous
+reset never saw a falling edge and every register stayed unknown. The ctrl_cosim bench hid this,
+because its clock moved before en rose. The cosimulation wrapper now starts with its held en level
+high and drops it 1 ps later, which resets the controller before the first event.

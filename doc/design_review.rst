@@ -1,0 +1,103 @@
+Design review
+=============
+
+This table follows every finding of the plan's review (DR1 to DR13) and of the second review of
+the plan (R2-1 to R2-4) through the design. A bench named here is a ``signoff`` bench of
+``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - No.
+     - Failing case
+     - Serious
+     - Fix, or why none
+     - Covered by
+   * - DR1
+     - Range B off centre when C_B ignores the comparator delay
+     - yes
+     - C_B is 26 units, for (C_A + C_B)/C_A = 4.2 with four delays in the period (R2-3)
+     - freq_a, freq_b; the jitter bench prints both ramp capacitances at tt
+   * - DR2
+     - A plain rppd R_w spreads the centre frequency beyond ±20%
+     - yes
+     - R_w is 48 segments of 1 um at 0.5 um width, with the heads at about 22%
+     - segment (make segment, tt, ss_hot, ff_cold), freq_a, freq_b, tempco
+   * - DR3
+     - DNL rows hold at every corner with 30 seeds
+     - yes
+     - Units 1 um by 16 um; the dnl bench runs at every corner with 30 fixed seeds
+     - dnl (dnl_max_lsb, steps_wrong, worst_step)
+   * - DR4
+     - Ramp current noise alone spends the range-A jitter budget
+     - yes
+     - C_A = 4 pF at 10 uA, filtered fixed gate lines; the comparators still miss (see attempts)
+     - jitter at tt, each term printed and labelled as an estimate
+   * - DR5
+     - The first steps overlap the settling of the thresholds
+     - yes
+     - Tap bypass of 2 pF; profile scores 28 steps from the first step after clock 16
+     - profile (steps_right, clk_edges, ctrl_edges, first_scored_clock)
+   * - DR6
+     - A range change while running dumps C_B's charge on the ramp
+     - yes
+     - C_B switched at its vss plate; the range register acts at the set edge and resets to range B
+     - range_step with the goal worst_step_pct at most 5
+   * - DR7
+     - A series range switch too resistive at ss_cold
+     - no
+     - NMOS on C_B's vss plate, 10 um by 0.13 um, driven at full vdd
+     - freq_b
+   * - DR8
+     - d_cosim bridges at their default logic levels
+     - yes
+     - Every bridge sets its levels from vdd and its edge times or delay to 100 ps
+     - profile (ctrl_edges against clk_edges), ctrl_cosim
+   * - DR9
+     - The OTA output cannot reach the pass gate
+     - yes
+     - Pass NMOS 20 um by 1 um in weak inversion, pair n-well at vdd
+     - ota (pair_vsd_mv, sd_margin_mv, iref_error_pct, pm_deg)
+   * - DR10
+     - Supply sensitivity of the comparator delay
+     - yes
+     - Comparators biased from Iref copies
+     - supply at tt; delay prints the change of each delay over 1.08 to 1.32 V
+   * - DR11
+     - The comparator delay dilutes the ±7 deviation
+     - no
+     - Unit current trimmed on the freq_a deviation at tt
+     - freq_a, freq_b
+   * - DR12
+     - CI time of the model bench and of its fault
+     - no
+     - The model is not built yet
+     - nothing yet; the CI time is written in the README
+   * - DR13
+     - Emission met only at 2.5% deviation or more
+     - yes
+     - 2.76% up and 2.77% down in range A at tt
+     - freq_a at every corner; the model's emission row is pending
+   * - R2-1
+     - The comparator error enters the period through both crossings of comp_hi, so the plan's
+       budget counts it too lightly
+     - yes
+     - measure/jitter.py weighs it as sqrt(4·v_hi² + 2·v_lo²)/slope
+     - tests/test_jitter.py, jitter at tt
+   * - R2-2
+     - Emission cannot reach 8 dB at the slow corners at 2.5% deviation
+     - yes
+     - Not built yet. The model must compute the reduction at each corner's own clock frequency
+     - pending (model rows)
+   * - R2-3
+     - The period holds four comparator delays, not two
+     - yes
+     - C_B sized with four delays; the jitter estimate's period leaves the delays out, which
+       overstates every term a little
+     - freq_a, freq_b, delay
+   * - R2-4
+     - The centre-frequency rows can pass on the schematic while the drawn core misses
+     - yes
+     - Not built yet. freq_a and freq_b must use the extracted core once it is drawn
+     - pending (fcenter rows and the layout entry)
