@@ -2,6 +2,9 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+
+# Use the project's Python environment where scripts/setup.sh made one
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 CONFIG := signoff/crane_dither.toml
 CORNER ?= tt
 PROFILE_DIR := build/signoff/crane_dither.sim.profile/spec/profile/tt

@@ -7,8 +7,9 @@ rref vrs vref 10k
 ven en 0 {vdd}
 xref vref en pbias ng ng vdd 0 ref
 
-* Bias feeding both arrays, its oscillator current into the shared node diode
-xbias pbias vh nsh vsrc vsnk nbias vdd 0 bias
+* Bias feeding both arrays, its oscillator current sensed into the shared node diode
+xbias pbias vh nosc vsrc vsnk nbias vdd 0 bias
+vmosc nosc nsh 0
 xlad vh vl 0 ladder
 xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 
@@ -35,6 +36,15 @@ rk2 s2x k2 1k
 dc vcode 0 7 1
 let i_src = i(vmsrc)
 let i_snk = i(vmsnk)
+
+* Unit currents as shares of the oscillator current, which set the deviation
+let iosc = i(vmosc)
+let share_src = 100 * (i_src[7] - i_src[0]) / 7 / iosc[0]
+let share_snk = 100 * (i_snk[7] - i_snk[0]) / 7 / iosc[0]
+let iosc_ua = 1e6 * iosc[0]
+echo "iosc_ua = $&iosc_ua"
+echo "unit_share_src_pct = $&share_src"
+echo "unit_share_snk_pct = $&share_snk"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

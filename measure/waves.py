@@ -76,14 +76,15 @@ def read_table(path, names):
         raise MeasureError(f"{path}: no data rows")
     data = np.array(rows, dtype=float)
 
-    # Check that time runs forward
+    # Check that time never runs back
+    # ngspice can print two time points that round to the same text, so a tie is kept.
     if "time" in header:
         time = data[:, header.index("time")]
         steps = np.diff(time)
-        if np.any(steps <= 0):
-            bad = int(np.argmax(steps <= 0)) + 1
+        if np.any(steps < 0):
+            bad = int(np.argmax(steps < 0)) + 1
             raise MeasureError(
-                f"{path}:{numbered[bad + 1][0]}: time does not increase ({time[bad]!r})")
+                f"{path}:{numbered[bad + 1][0]}: time runs back ({time[bad]!r})")
 
     return {name: data[:, index].copy() for name, index in indices.items()}
 

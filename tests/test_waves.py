@@ -40,12 +40,20 @@ class ReadTable(unittest.TestCase):
             ("wave_bad_token.dat", r":3: '4.000000#e-01'"),
             ("wave_nan.dat", "not finite"),
             ("wave_header_only.dat", "no data rows"),
-            ("wave_time_back.dat", r":4: time does not increase"),
+            ("wave_time_back.dat", r":4: time runs back"),
         ]:
             say(f"{name} must fail")
             with self.subTest(name=name):
                 with self.assertRaisesRegex(MeasureError, pattern):
                     read_table(case(name), ["time", "a"])
+
+    def test_time_tie(self):
+        say("two time points printed alike are kept")
+        table = read_table(case("wave_time_tie.dat"), ["time", "a"])
+        self.assertEqual(len(table["time"]), 4)
+        edges = crossings(table["time"], table["a"], 0.5)
+        self.assertEqual(len(edges), 1)
+        self.assertAlmostEqual(edges[0], 2e-9, delta=1e-15)
 
     def test_missing_file(self):
         say("missing file must fail")
