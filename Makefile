@@ -8,6 +8,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 CONFIG := signoff/crane_dither.toml
 CORNER ?= tt
 PROFILE_DIR := build/signoff/crane_dither.sim.profile/spec/profile/tt
+PROFILE_CSV ?= $(PROFILE_DIR)/profile_steps.csv
 
 .PHONY: all test signoff profile profile-plot segment bench-% crossings
 
@@ -28,8 +29,9 @@ profile: ctrl
 	$(SIGNOFF) sim $(CONFIG) profile --corner tt
 	$(PYTHON) -m measure.plot_profile $(PROFILE_DIR)/profile_steps.csv build/profile_tt.png
 
+# Committed plot, from the step table of a profile run at tt
 profile-plot:
-	$(PYTHON) -m measure.plot_profile $(PROFILE_DIR)/profile_steps.csv doc/profile_tt.png
+	$(PYTHON) -m measure.plot_profile $(PROFILE_CSV) doc/profile_tt.png
 
 # Head resistance of one R_w segment at the corners that bound the centre frequency
 segment:

@@ -12,6 +12,7 @@ xlat hi lo en 0 dir range_q vdd 0 latch
 xbuf dir clk vdd 0 buffer
 vref vrs 0 0.3
 rref vrs vref 10k
+cvref vref 0 1p
 * Switch gates that the latch drives in the core
 cdir dir 0 8f
 .ends tdpath
@@ -29,8 +30,9 @@ c1 clklo 0 53f
 c2 clknom 0 53f
 c3 clkhi 0 53f
 
-* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
-.option method=gear reltol=1e-4 rshunt=1e12
+* A 1 TOhm shunt on every node, 1 pF at vref and gmin of 1e-11 avoid the timestep failures
+* seen at the vref node; the 0.1 ns step already keeps the step below 0.5 ns
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 .save v(ramp) v(clklo) v(clknom) v(clkhi) v(xlo.vh) v(xlo.vl) v(xnom.vh) v(xnom.vl) v(xhi.vh) v(xhi.vl)
 
 .control

@@ -6,6 +6,7 @@ Centre frequency and deviation, range A
 vdd vdd 0 {vdd}
 vref vrs 0 0.3
 rref vrs vref 10k
+cvref vref 0 1p
 ven ens 0 pwl(0 0 100n 0 101n {vdd})
 ren ens en 1k
 vrange rs 0 0
@@ -25,12 +26,13 @@ c0 clk0 0 55f
 cp clkp 0 55f
 cm clkm 0 55f
 
-* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
-.option method=gear reltol=1e-4 rshunt=1e12
+* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
+* avoid the timestep failures seen at the vref node
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 .save v(clk0) v(clkp) v(clkm)
 
 .control
-tran 1n 5u
+tran 1n 5u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -7,6 +7,7 @@ Whole oscillator with the controller, range A, 4 clocks per step
 vdd vdd 0 {vdd}
 vref vrs 0 0.3
 rref vrs vref 10k
+cvref vref 0 1p
 ven ens 0 pwl(0 0 100n 0 101n {vdd})
 ren ens en 1k
 vrange rs 0 0
@@ -21,12 +22,13 @@ xdut vref en range step32 dither_en clk_out vdd 0 crane_dither
 * 50 fF load plus the controller's clock pin
 cload clk_out 0 53f
 
-* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
-.option method=gear reltol=1e-4 rshunt=1e12
+* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
+* avoid the timestep failures seen at the vref node
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 .save v(en) v(clk_out) v(xdut.tick) v(xdut.src0) v(xdut.src1) v(xdut.src2) v(xdut.snk0) v(xdut.snk1) v(xdut.snk2)
 
 .control
-tran 2n 38u
+tran 2n 48u 0 0.5n
 let tick = v(xdut.tick)
 let src0 = v(xdut.src0)
 let src1 = v(xdut.src1)

@@ -6,6 +6,7 @@ Periods after a range change in both directions, code 0
 vdd vdd 0 {vdd}
 vref vrs 0 0.3
 rref vrs vref 10k
+cvref vref 0 1p
 ven ens 0 pwl(0 0 100n 0 101n {vdd})
 ren ens en 1k
 vlow lows 0 0
@@ -22,12 +23,13 @@ cload clk_out 0 53f
 rh1 vdd half 1meg
 rh2 half 0 1meg
 
-* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
-.option method=gear reltol=1e-4 rshunt=1e12
+* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
+* avoid the timestep failures seen at the vref node
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 .save v(clk_out) v(half)
 
 .control
-tran 1n 18u
+tran 1n 18u 0 0.5n
 
 * Settled periods, the last four before each change
 meas tran sa1 when v(clk_out)=v(half) rise=1 td=2.9u

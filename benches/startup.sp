@@ -6,6 +6,7 @@ Start-up time from en to the fourth rising clock edge, range A
 vdd vdd 0 {vdd}
 vref vrs 0 0.3
 rref vrs vref 10k
+cvref vref 0 1p
 ven ens 0 pwl(0 0 100n 0 101n {vdd})
 ren ens en 1k
 vlow lows 0 0
@@ -18,12 +19,13 @@ cload clk_out 0 53f
 rh1 vdd half 1meg
 rh2 half 0 1meg
 
-* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
-.option method=gear reltol=1e-4 rshunt=1e12
+* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
+* avoid the timestep failures seen at the vref node
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 .save v(en) v(clk_out) v(half)
 
 .control
-tran 1n 8u
+tran 1n 8u 0 0.5n
 meas tran ten when v(en)=v(half) rise=1
 meas tran tfourth when v(clk_out)=v(half) rise=4
 let tstart = (tfourth - ten) * 1e6

@@ -10,6 +10,9 @@ vref vrs 0 0.3
 rref vrs vref 10k
 rref2 vrs vref2 10k
 rref3 vrs vref3 10k
+cvref vref 0 1p
+cvref2 vref2 0 1p
+cvref3 vref3 0 1p
 ven ens 0 pwl(0 0 100n 0 101n 1.2)
 ren ens en 1k
 venl ensl 0 pwl(0 0 100n 0 101n 1.08)
@@ -28,12 +31,13 @@ c1 clk 0 53f
 c2 clklo 0 53f
 c3 clkhi 0 53f
 
-* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
-.option method=gear reltol=1e-4 rshunt=1e12
+* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
+* avoid the timestep failures seen at the vref node
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 .save v(clk) v(clklo) v(clkhi) i(vdd)
 
 .control
-tran 1n 5u
+tran 1n 5u 0 0.5n
 
 * Mean period over the eight clocks after 2.5 us, when the bias has settled
 meas tran t1 when v(clk)=0.6 rise=1 td=2.5u

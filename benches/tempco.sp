@@ -6,6 +6,7 @@ Centre-frequency drift over temperature, range A, code 0
 vdd vdd 0 {vdd}
 vref vrs 0 0.3
 rref vrs vref 10k
+cvref vref 0 1p
 ven ens 0 pwl(0 0 100n 0 101n {vdd})
 ren ens en 1k
 vlow lows 0 0
@@ -18,29 +19,30 @@ cload clk_out 0 53f
 rh1 vdd half 1meg
 rh2 half 0 1meg
 
-* A 1 TOhm shunt on every node avoids a timestep failure that the vref node showed after 6 us
-.option method=gear reltol=1e-4 rshunt=1e12
+* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
+* avoid the timestep failures seen at the vref node
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 .save v(clk_out) v(half)
 
 .control
 * Mean frequency over eight clocks after 2.5 us at each temperature, kept as
 * variables because every run starts a new plot
 option temp=25
-tran 1n 5u
+tran 1n 5u 0 0.5n
 meas tran a1 when v(clk_out)=v(half) rise=1 td=2.5u
 meas tran a2 when v(clk_out)=v(half) rise=9 td=2.5u
 let fnom = 8 / (a2 - a1)
 set fnom = "$&fnom"
 
 option temp=-20
-tran 1n 5u
+tran 1n 5u 0 0.5n
 meas tran c1 when v(clk_out)=v(half) rise=1 td=2.5u
 meas tran c2 when v(clk_out)=v(half) rise=9 td=2.5u
 let fcold = 8 / (c2 - c1)
 set fcold = "$&fcold"
 
 option temp=110
-tran 1n 5u
+tran 1n 5u 0 0.5n
 meas tran h1 when v(clk_out)=v(half) rise=1 td=2.5u
 meas tran h2 when v(clk_out)=v(half) rise=9 td=2.5u
 let fhot = 8 / (h2 - h1)

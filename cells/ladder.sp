@@ -1,4 +1,5 @@
 * Threshold ladder
+* Written by scripts/ladder.py, which types out the regular segment string; edit the script.
 
 .subckt ladder vh vl vss
 

@@ -63,3 +63,20 @@ rises before the first clock edge, so the first event already carried en high, t
 reset never saw a falling edge and every register stayed unknown. The ctrl_cosim bench hid this,
 because its clock moved before en rose. The cosimulation wrapper now starts with its held en level
 high and drops it 1 ps later, which resets the controller before the first event.
+
+Profile too short at the slow corners
+-------------------------------------
+A full ``signoff run`` scored only 24 of the 28 steps at ss_hot and ss_cold, because the 38 us
+profile ended before the last steps at about 3.2 MHz. The profile now runs for 48 us, which holds
+28 steps of 4 clocks after clock 16 down to about 2.8 MHz.
+
+Timestep failures at the vref node
+----------------------------------
+Transient benches stopped at random times with "Timestep too small ... trouble with node vref":
+freq_a at ff_cold at 1.96 us, freq_b at tt at 10.1 us, startup at tt at 6.79 us and range_step at
+tt at 7.76 us. vref is the first node that ngspice checks that no source fixes, and the step had
+fallen to about 1e-21 s, so the node only names where the check began. A 1 TOhm shunt and 1 pF at
+vref did not cure it, nor did gmin of 1e-11 alone (freq_b at tt still stopped at 4.12 us). With gmin
+of 1e-11 and the transient step held at or below 0.5 ns, all four cases ran through (``signoff
+sim`` freq_a ff_cold, freq_b tt, startup tt, range_step tt, schematic), and every transient bench of
+the whole oscillator now uses both. The cause inside the device models was not found.

@@ -1,0 +1,31 @@
+Attempts on missed rows
+=======================
+
+Each attempt on a row that is still missed is recorded here with its figure, the run that gave it
+and whether it comes from the schematic or an extracted layout. A row stays in signoff/pending until
+it is met, and stays printed as unmet with its best figure after three attempts.
+
+fsupply_a (at most 1% at tt)
+----------------------------
+1. First cut, shared node diode and its copies 4 um by 2 um, charge mirror 16 um by 4 um:
+   1.92% (``signoff sim`` supply, tt, schematic). A DC run of the core showed the charge current
+   rising by 7.6% over 1.08 to 1.32 V.
+2. Shared node diode, its copies and the charge mirror lengthened to 8 um: 1.13% (``signoff sim``
+   supply, tt, schematic). The comparator delays move by at most 0.16 ns per crossing over the
+   supply range (delay, tt), so the rest comes from the charge path.
+
+The next attempt is a cascode on the NMOS copy that feeds the charge mirror, whose drain follows the
+supply.
+
+jitter_a and jitter_b (at most 0.06% at tt, estimate)
+-----------------------------------------------------
+1. First cut: 0.118% in range A and 0.114% in range B (jitter, tt, schematic, estimate from .noise).
+   The comparators give 0.099% of it (0.22 mV and 0.29 mV input-referred), the ramp current 0.045%
+   and the ladder window 0.045%.
+2. Comparator pairs and loads lengthened from 0.35 um to 1 um and the pairs widened: 0.086% in range
+   A (``signoff sim`` jitter, tt, schematic, estimate), with the comparators down to 0.058%. The
+   delays grew from 4.1 and 4.3 ns to 6.8 and 7.5 ns (delay, tt), beyond the 4 ns budget, so the
+   change was not kept.
+
+A lower comparator noise needs more gain in the first stage without more delay, and the window and
+ramp terms each need about a third of their present share.
