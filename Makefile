@@ -10,7 +10,7 @@ CORNER ?= tt
 PROFILE_DIR := build/signoff/crane_dither.sim.profile/spec/profile/tt
 PROFILE_CSV ?= $(PROFILE_DIR)/profile_steps.csv
 
-.PHONY: all test signoff profile profile-plot segment bench-% crossings
+.PHONY: all test signoff profile profile-plot segment ladder bench-%
 
 all: ctrl
 
@@ -38,6 +38,10 @@ segment:
 	$(SIGNOFF) sim $(CONFIG) segment --corner tt
 	$(SIGNOFF) sim $(CONFIG) segment --corner ss_hot
 	$(SIGNOFF) sim $(CONFIG) segment --corner ff_cold
+
+# Regenerate the threshold ladder netlist
+ladder:
+	$(PYTHON) scripts/ladder.py
 
 # One bench at one corner, for example make bench-dnl CORNER=ss_cold
 bench-%: ctrl

@@ -67,8 +67,9 @@ high and drops it 1 ps later, which resets the controller before the first event
 Profile too short at the slow corners
 -------------------------------------
 A full ``signoff run`` scored only 24 of the 28 steps at ss_hot and ss_cold, because the 38 us
-profile ended before the last steps at about 3.2 MHz. The profile now runs for 48 us, which holds
-28 steps of 4 clocks after clock 16 down to about 2.8 MHz.
+profile ended before the last steps at about 3.2 MHz. The profile now runs for 48 us. At ss_cold it
+then holds 147 clock edges, of which the 28 scored steps after clock 16 use at most 133 (``signoff
+sim`` profile, ss_cold, schematic).
 
 Timestep failures at the vref node
 ----------------------------------

@@ -1,8 +1,8 @@
 Design review
 =============
 
-This table follows every finding of the plan's review (DR1 to DR13) and of the second review of
-the plan (R2-1 to R2-4) through the design. A bench named here is a ``signoff`` bench of
+This table follows every finding of the plan's review (DR1 to DR13), of the second review of the
+plan (R2-1 to R2-4) and of the review of the changed plan (R3-1 to R3-4) through the design. A bench named here is a ``signoff`` bench of
 ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
 
 .. list-table::
@@ -43,7 +43,7 @@ the plan (R2-1 to R2-4) through the design. A bench named here is a ``signoff`` 
      - A range change while running dumps C_B's charge on the ramp
      - yes
      - C_B switched at its vss plate; the range register acts at the set edge and resets to range B
-     - range_step with the goal worst_step_pct at most 5
+     - range_step with the project's own row range_step_settle (worst_step_pct at most 5%)
    * - DR7
      - A series range switch too resistive at ss_cold
      - no
@@ -63,7 +63,8 @@ the plan (R2-1 to R2-4) through the design. A bench named here is a ``signoff`` 
      - Supply sensitivity of the comparator delay
      - yes
      - Comparators biased from Iref copies
-     - supply at tt; delay prints the change of each delay over 1.08 to 1.32 V
+     - supply at tt in CI; the delay bench (``make bench-delay``, tt, outside CI) prints the
+       change of each delay over 1.08 to 1.32 V
    * - DR11
      - The comparator delay dilutes the ±7 deviation
      - no
@@ -101,3 +102,33 @@ the plan (R2-1 to R2-4) through the design. A bench named here is a ``signoff`` 
      - yes
      - Not built yet. freq_a and freq_b must use the extracted core once it is drawn
      - pending (fcenter rows and the layout entry)
+   * - R3-1
+     - The source units follow the supply through the drain of their feed copy, so code +7 reads
+       2.38% at ss_hot and ss_cold, below the 2.5% that the emission row needs
+     - yes
+     - Not fixed yet. A cascode on the feed copy, with the source diode resized, would aim both
+       arrays at about 2.7%
+     - freq_a at every corner prints the deviation; listed in signoff/pending (source_array_supply)
+   * - R3-2
+     - The supply row is missed because the charge path's NMOS copy sees the whole supply change
+       on its drain
+     - yes
+     - An NMOS cascode on that copy (see doc/attempts.rst)
+     - supply at tt; listed in signoff/pending (fsupply_a) while missed
+   * - R3-3
+     - The 38 us profile is too short for 28 scored steps at the slow corners
+     - yes
+     - The profile runs for 48 us
+     - profile at every corner (profile_corners)
+   * - R3-4
+     - In range A the floating C_B plate leaks to about -80 mV at 110 C, so the first range-B
+       period after a change is about 6% short at ss_hot
+     - no
+     - Not fixed yet. A periodic refresh of the plate while range A runs would hold it at vss
+     - nothing yet; listed in signoff/pending (plate_leakage)
+
+The review of the changed plan also worked through start-up at ss_cold (3.47 us), the C_B ratio
+(4·f_B/f_A of 1.006 at ss_hot and 1.000 at ss_cold), the correlation from the shared gate line
+(0.054% against 0.079% with separate lines) and the headroom of the mirrors, and found no fault in
+them. Those figures come from its own runs on the schematic and are not repeated in CI, apart from
+the startup bench.

@@ -1,0 +1,105 @@
+# crane-dither
+
+crane-dither is a spread-spectrum relaxation clock for the integrated buck regulators of a
+machine-learning accelerator, on the IHP SG13G2 kit with its sg13_lv devices. It runs at 4.00 MHz
+(range A) or 1.00 MHz (range B), and its frequency is swept by about ±2.5% in a stepped triangle of
+28 steps. Two 3-bit current-steering arrays add to or take from the ramp current, and a small
+controller walks their codes. It works from 1.08 to 1.32 V and from -20 to 110 C.
+
+One timing capacitor is charged and discharged by equal currents between two thresholds of an rppd
+ladder. The ladder carries a fixed copy of the reference current, while the ramps carry the steered
+one, so the period is
+
+    T = 2·C·R_w·(I_lad / I_osc) + 4·t_d
+
+where R_w is the ladder resistance between the taps and t_d the delay from a threshold crossing to
+the turn of the ramp. R_ref cancels, so only R_w and C set the centre frequency. The design is
+described in [doc/design.rst](doc/design.rst) and its figures in
+[doc/datasheet.rst](doc/datasheet.rst).
+
+## Block diagram
+
+```
+ vref ──► ref ──pbias──► bias ──┬── I_lad ──► ladder ──V_H──► comp_hi ──┐
+                                │                    └─V_L──► comp_lo ──┤
+                                ├── I_osc ──► nsh ◄── steer_src ◄── src[2:0]
+                                │              ▲  ◄── steer_snk ◄── snk[2:0]
+                                └── unit biases│                        │
+                                               │                        ▼
+                             core (C_A, C_B, charge and ◄── dir ── latch (range register)
+                              discharge copies, range switch)           │
+                                                                     buffer ──► clk_out
+                                                                        │
+                             ctrl (divider, up/down counter) ◄──────────┘
+                               └──► src[2:0], snk[2:0] through kit buffers
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vref | input | 0.30 V reference, through about 10 kOhm |
+| en | input | high runs the clock; low holds the ramp at ground, selects range B and resets the controller |
+| range | input | low selects range A (4.00 MHz), high range B (1.00 MHz), taken at the next charge ramp |
+| step32 | input | low steps the code every 4 clocks, high every 32 clocks |
+| dither_en | input | low holds the code at 0 |
+| clk_out | output | clock, for a load of 50 fF plus the controller's clock input |
+
+## Results
+
+RESULTS
+
+## Getting started
+
+You need the tools that this machine provides and that no package installs: `signoff` (the
+project's sign-off), ngspice 45 with the `ivlng.so` bridge for d_cosim, Icarus Verilog 13 and the
+IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `scripts/setup.sh` installs the rest (make,
+patch, git and a Python environment in `build/venv` with NumPy and matplotlib) and refuses a
+machine that lacks one of those tools.
+
+Run the profile at tt, which writes its plot of frequency against step to `build/profile_tt.png`:
+
+    bash scripts/setup.sh && make profile
+
+Run the tests of the measurement code:
+
+    bash scripts/setup.sh && make test
+
+The whole sign-off is `make signoff`, and `.ci/run` runs set-up, the tests, `signoff run` and
+prints `signoff/pending`. Only a last line of SIGNOFF PASS is signed off. While items stand in
+`signoff/pending`, the run ends with SIGNOFF OPEN.
+
+## Make targets
+
+| Target | What it runs |
+|---|---|
+| `ctrl` | compiles the controller for d_cosim under Icarus Verilog |
+| `ctrl-check` | the controller's own testbenches in Icarus Verilog |
+| `ctrl-cosim` | the controller bench in ngspice through d_cosim, at tt |
+| `test` | the unit tests of the measurement code |
+| `profile` | the profile bench at tt and its plot |
+| `profile-plot` | rewrites `doc/profile_tt.png` from a profile step table (`PROFILE_CSV=...`) |
+| `segment` | a DC sweep of one R_w segment at tt, ss_hot and ff_cold |
+| `ladder` | rewrites `cells/ladder.sp` from `scripts/ladder.py` |
+| `bench-NAME` | one bench at one corner, for example `make bench-delay CORNER=ss_cold` |
+| `signoff` | the whole `signoff run` |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, the oscillator (`osc.sp`) and the top level (`crane_dither.sp`) |
+| `rtl/` | the controller and its d_cosim wrapper |
+| `tb/` | the controller's testbenches |
+| `benches/` | ngspice decks of the sign-off benches and the blocks' own runs |
+| `measure/` | the code that turns waveforms into figures |
+| `tests/` | unit tests of `measure/`, with their inputs in `tests/cases/` |
+| `faults/` | deliberate test bugs, as patches that `signoff run` applies to a copy |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design, datasheet, design notes, review table and attempts |
+
+## Notes
+
+ngspice lowercases the strings of a `.model` line, so `make ctrl` copies the compiled controller to
+`/tmp/crane_dither_ctrl/<checksum>/`, and the checkout may lie under any path.
