@@ -1,17 +1,15 @@
 # Steering-array DNL tests
 
 import os
-import subprocess
 import sys
-import tempfile
 import unittest
 
 import numpy as np
 
 from measure.dnl import dnl_figures
 from measure.waves import MeasureError
+from tests.support import run_measure
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODE = np.arange(8.0)
 LSB_SRC = 250e-9
 LSB_SNK = 240e-9
@@ -111,14 +109,8 @@ class Dnl(unittest.TestCase):
 
 class Command(unittest.TestCase):
     def run_module(self, text):
-        with tempfile.TemporaryDirectory() as folder:
-            if text is not None:
-                with open(os.path.join(folder, "dnl.dat"), "w") as handle:
-                    handle.write(text)
-            env = dict(os.environ, SIGNOFF_DIR=folder)
-            result = subprocess.run([sys.executable, "-m", "measure.dnl"], cwd=ROOT, env=env,
-                                    capture_output=True, text=True, timeout=60)
-        return result.returncode, result.stdout
+        code, stdout, _ = run_measure("measure.dnl", "dnl.dat", text)
+        return code, stdout
 
     def table(self, rows):
         lines = [" v-sweep  code  i_src  i_snk"]

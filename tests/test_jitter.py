@@ -1,15 +1,13 @@
 # Jitter estimate tests
 
 import os
-import subprocess
 import sys
-import tempfile
 import unittest
 
 from measure.jitter import figure_names, jitter_figures, jitter_terms
 from measure.waves import MeasureError, read_figures
+from tests.support import run_measure
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOG = os.path.join(os.path.dirname(__file__), "cases", "jitter_run.log")
 
 # Hand-computed results for jitter_run.log
@@ -79,14 +77,7 @@ class Terms(unittest.TestCase):
 
 class Command(unittest.TestCase):
     def run_module(self, text):
-        with tempfile.TemporaryDirectory() as folder:
-            if text is not None:
-                with open(os.path.join(folder, "run.log"), "w") as handle:
-                    handle.write(text)
-            env = dict(os.environ, SIGNOFF_DIR=folder)
-            result = subprocess.run([sys.executable, "-m", "measure.jitter"], cwd=ROOT, env=env,
-                                    capture_output=True, text=True, timeout=60)
-        return result.returncode, result.stdout, result.stderr
+        return run_measure("measure.jitter", "run.log", text)
 
     def test_figures_printed(self):
         say("python3 -m measure.jitter prints eight figures and the estimate note")

@@ -1,0 +1,20 @@
+# Shared test helpers
+
+import os
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def run_measure(module, file_name, text):
+    """Run a measurement module on one input file in a fresh run folder."""
+    with tempfile.TemporaryDirectory() as folder:
+        if text is not None:
+            with open(os.path.join(folder, file_name), "w") as handle:
+                handle.write(text)
+        env = dict(os.environ, SIGNOFF_DIR=folder)
+        result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=env,
+                                capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout, result.stderr
