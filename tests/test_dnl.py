@@ -1,6 +1,5 @@
 # Steering-array DNL tests
 
-import os
 import sys
 import unittest
 
