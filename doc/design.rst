@@ -31,6 +31,45 @@ copy of the sink diode feeds, so both arrays follow one current and each unit st
 I_osc at every corner. The source diode has more fingers than the sink one, because the source units
 sit at a higher drain voltage than their diode.
 
+Ladder segment
+--------------
+Each R_w segment is about 1 um long, so its two heads carry a large share of its resistance, and the
+heads and the body of rppd move in opposite directions over corners. The ``segment`` bench (``make
+segment``) holds 10 mV across segments of 0.5 to 4 um and a plain 60 um resistor, and it splits a
+1 um segment into heads and body from the 1 um and 4 um readings. The table gives its figures
+(``signoff sim`` segment, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 um segment (Ohm)
+     - Heads (Ohm)
+     - Head share (%)
+     - 48 segments (kOhm)
+     - Plain 60 um (kOhm)
+   * - tt
+     - 647.9
+     - 140.3
+     - 21.6
+     - 31.1
+     - 30.6
+   * - ss_hot
+     - 697.0
+     - 129.0
+     - 18.5
+     - 33.5
+     - 34.2
+   * - ff_cold
+     - 600.0
+     - 146.3
+     - 24.4
+     - 28.8
+     - 27.4
+
+The segmented R_w spans a ratio of 1.16 between ss_hot and ff_cold, against 1.25 for the plain
+resistor.
+
 Controller
 ----------
 The controller (``rtl/ctrl.sv``) counts 4 or 32 clocks per step and walks the 28-step triangle, the
