@@ -8,7 +8,7 @@ ven en 0 {vdd}
 xref vref en pbias ng ng vdd 0 ref
 
 * Bias feeding both arrays, its oscillator current sensed into the shared node diode
-xbias pbias vh nosc vsrc vsnk nbias vdd 0 bias
+xbias pbias vh nosc vsrc vsnk nbias vcas vdd 0 bias
 vmosc nosc nsh 0
 xlad vh vl 0 ladder
 xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u

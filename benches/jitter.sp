@@ -10,17 +10,17 @@ vlow low 0 0
 
 * Charging chain, ramp held at mid-window, range A
 xref1 vref en pb1 ng1 ng1 vdd 0 ref
-xbias1 pb1 vh nsh1 vs1 vk1 nb1 vdd 0 bias
+xbias1 pb1 vh nsh1 vs1 vk1 nb1 vc1 vdd 0 bias
 xlad vh vl 0 ladder
-xcore1 ramp1 high nsh1 low en vdd 0 core
+xcore1 ramp1 high nsh1 vc1 low en vdd 0 core
 vsense1 ramp1 0 dc 0.5 ac 1
 hsense1 ic 0 vsense1 1
 
 * Discharging chain, range B
 xref2 vref en pb2 ng2 ng2 vdd 0 ref
-xbias2 pb2 vh2 nsh2 vs2 vk2 nb2 vdd 0 bias
+xbias2 pb2 vh2 nsh2 vs2 vk2 nb2 vc2 vdd 0 bias
 xlad2 vh2 vl2 0 ladder
-xcore2 ramp2 low nsh2 high en vdd 0 core
+xcore2 ramp2 low nsh2 vc2 high en vdd 0 core
 vsense2 ramp2 0 dc 0.5 ac 1
 hsense2 id 0 vsense2 1
 

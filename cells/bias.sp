@@ -1,6 +1,6 @@
 * Bias distribution
 
-.subckt bias pbias ilad ish vsrc vsnk nbias vdd vss
+.subckt bias pbias ilad ish vsrc vsnk nbias vcas vdd vss
 
 * Filtered gate line shared by I_lad and I_osc, so their noise is common and cancels in the period
 xrf pbias pbf vss rppd w=0.5u l=197u b=0
@@ -16,8 +16,12 @@ xmosc ish pbf vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16
 xmnbp nbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmnb nbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
+* Charge cascode gate, 1.25 uA into a narrow NMOS diode, about 0.57 V at tt
+* The diode runs in strong inversion, so it moves less over temperature than the cascode's own gate voltage.
+xmcf vcas pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmcd vcas vcas vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
 * Sink unit bias, about 1.36 uA into 33 unit fingers for 41 nA a unit
-* The source diode has 38 fingers, because its units run at a higher drain voltage than the diode.
 * Both arrays aim at 2.5% in range A at tt, because range B and ff_cold read up to 20% more.
 xmkf vsnkd pbias vdd vdd sg13_lv_pmos w=0.9u l=2u ng=1 as=0.27p ad=0.27p ps=2.4u pd=2.4u
 xmkd vsnkd vsnkd vss vss sg13_lv_nmos w=33u l=16u ng=33 as=9.9p ad=9.9p ps=66.6u pd=66.6u
@@ -26,8 +30,11 @@ xck vsnk vss cap_cmim w=25.7u l=25.7u
 
 * Source unit bias, fed by a copy of the sink unit diode so that both arrays follow one current
 * The copy has the units' long fingers, which keeps the share of each unit in I_osc over corners.
-xmsf vsrcd vsnkd vss vss sg13_lv_nmos w=33u l=16u ng=33 as=9.9p ad=9.9p ps=66.6u pd=66.6u
-xmsd vsrcd vsrcd vdd vdd sg13_lv_pmos w=38u l=16u ng=38 as=11.4p ad=11.4p ps=76.6u pd=76.6u
+xmsf sf vsnkd vss vss sg13_lv_nmos w=33u l=16u ng=33 as=9.9p ad=9.9p ps=66.6u pd=66.6u
+* Cascode on vcas, so the copy's drain no longer follows the supply
+xmsc vsrcd vcas sf vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* 32 fingers, one fewer than the copy, to lift code +7 above 2.5% at 1.08 V
+xmsd vsrcd vsrcd vdd vdd sg13_lv_pmos w=32u l=16u ng=32 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 xrs vsrcd vsrc vss rppd w=0.5u l=197u b=0
 xcs vsrc vdd cap_cmim w=25.7u l=25.7u
 
@@ -35,4 +42,5 @@ xcs vsrc vdd cap_cmim w=25.7u l=25.7u
 cw1 pbf vss 5f
 cw2 vsrcd vss 3f
 cw3 vsnkd vss 3f
+cw4 sf vss 2f
 .ends bias

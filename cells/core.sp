@@ -1,6 +1,6 @@
 * Timing core
 
-.subckt core ramp dir nsh range_q en vdd vss
+.subckt core ramp dir nsh vcas range_q en vdd vss
 
 * Shared node diode, carries I_osc plus the source array minus the sink array
 * The diode and both copies are 8 um long, so that their drain voltages cost little accuracy
@@ -12,9 +12,12 @@ xmdn xd nsh vss vss sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.
 xsnon ramp dirb xd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsnoff vdd dir xd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* Charge source, NMOS copy into a PMOS diode, long PMOS for output resistance over the supply
-xmcn pg nsh vss vss sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xmpd pg pg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
+* Charge source, cascoded NMOS copy into a PMOS diode, long PMOS for output resistance over the supply
+xmcn cn nsh vss vss sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+* Cascode, short and wide to leave headroom under pg at 1.08 V, so the copy's drain no longer follows the supply
+xmcc pg vcas cn vss sg13_lv_nmos w=16u l=1u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+* The diode is 30 um against the mirror's 32 um, which wins back the 7% that the copy loses at its lower drain voltage
+xmpd pg pg vdd vdd sg13_lv_pmos w=30u l=8u ng=4 as=9p ad=9p ps=61.2u pd=61.2u
 xmpc xu pg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=9.6p ad=9.6p ps=65.2u pd=65.2u
 * Steered to the ramp while charging, to vss while discharging
 xspon ramp dirb xu vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -76,4 +79,5 @@ cw4 xu vss 2f
 cw5 pg vss 3f
 cw6 nsh vss 5f
 cw7 dirb vss 3f
+cw8 cn vss 2f
 .ends core

@@ -4,7 +4,7 @@
 
 * Reference and bias
 xref vref en pbias ng ng vdd vss ref
-xbias pbias vh nsh vsrc vsnk nbias vdd vss bias
+xbias pbias vh nsh vsrc vsnk nbias vcas vdd vss bias
 
 * Thresholds
 xlad vh vl vss ladder
@@ -14,7 +14,7 @@ xsrc src0 src1 src2 vsrc nsh vdd vss steer_src
 xsnk snk0 snk1 snk2 vsnk nsh vdd vss steer_snk
 
 * Ramp
-xcore ramp dir nsh range_q en vdd vss core
+xcore ramp dir nsh vcas range_q en vdd vss core
 
 * Comparators and latch
 xchi ramp vh hi nbias vdd vss comp_hi
@@ -33,4 +33,5 @@ cw10 ng vss 3f
 cw7 nbias vss 5f
 cw8 vsrc vss 5f
 cw9 vsnk vss 5f
+cw11 vcas vss 5f
 .ends osc

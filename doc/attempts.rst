@@ -13,9 +13,20 @@ fsupply_a (at most 1% at tt)
 2. Shared node diode, its copies and the charge mirror lengthened to 8 um: 1.13% (``signoff sim``
    supply, tt, schematic). The comparator delays move by at most 0.16 ns per crossing over the
    supply range (delay, tt), so the rest comes from the charge path.
+3. Cascode (16 um by 1 um) on the NMOS copy that feeds the charge mirror, its gate on ``vcas`` from a
+   1.25 uA NMOS diode in ``bias``, and the PMOS diode narrowed to 30 um to restore the charge
+   current: 0.20% with 112.8 uA (``signoff sim`` supply, tt, schematic). Without the narrower diode
+   the row read 0.18%, but fcenter_a fell by 3.2% at tt. The charge current now rises by 1.5% over
+   the supply range in a DC run of the core, against 5.2% before.
 
-The next attempt is a cascode on the NMOS copy that feeds the charge mirror, whose drain follows the
-supply.
+The row is met on the schematic.
+
+Source array at the slow corners
+--------------------------------
+The source unit feed copy is cascoded from ``vcas`` as well, and the source diode has 32 fingers
+instead of 38. In a DC run the code +7 current moves by about 0.4% over 1.08 to 1.32 V, against 5.2%
+before. Code +7 in range A reads 2.54% at ss_cold and 2.67% at ss_hot (freq_a, schematic), against
+2.38% at both before.
 
 jitter_a and jitter_b (at most 0.06% at tt, estimate)
 -----------------------------------------------------

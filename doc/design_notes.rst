@@ -38,8 +38,9 @@ supply at tt read a 1.92% change of frequency over 1.08 to 1.32 V against the 1%
 of the core showed the charge current rising by 7.6% over the supply range and the discharge
 current by 2.6%. The NMOS copy that feeds the PMOS diode and the PMOS mirror both see the whole
 supply change across their drains. The shared node diode, its copies and the charge mirror were
-lengthened to 8 um, which cut the charge current's rise to 5.3%. A cascode on the charge path is the
-next step (see attempts.rst).
+lengthened to 8 um, which cut the charge current's rise to 5.3%, and the row then read 1.13%. An NMOS
+cascode on the copy, with its gate on ``vcas`` from the bias cell, cut the rise to 1.5% and the row
+to 0.20% (``signoff sim`` supply, tt, schematic). See doc/attempts.rst.
 
 Reference offset
 ----------------

@@ -106,15 +106,15 @@ plan (R2-1 to R2-4) and of the review of the changed plan (R3-1 to R3-4) through
      - The source units follow the supply through the drain of their feed copy, so code +7 reads
        2.38% at ss_hot and ss_cold, below the 2.5% that the emission row needs
      - yes
-     - Not fixed yet. A cascode on the feed copy, with the source diode resized, would aim both
-       arrays at about 2.7%
-     - freq_a at every corner prints the deviation; listed in signoff/pending (source_array_supply)
+     - A cascode on the feed copy from ``vcas``, with the source diode at 32 fingers (see
+       doc/attempts.rst)
+     - freq_a at every corner prints the deviation
    * - R3-2
      - The supply row is missed because the charge path's NMOS copy sees the whole supply change
        on its drain
      - yes
      - An NMOS cascode on that copy (see doc/attempts.rst)
-     - supply at tt; listed in signoff/pending (fsupply_a) while missed
+     - supply at tt
    * - R3-3
      - The 38 us profile is too short for 28 scored steps at the slow corners
      - yes
