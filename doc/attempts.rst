@@ -38,5 +38,20 @@ jitter_a and jitter_b (at most 0.06% at tt, estimate)
    delays grew from 4.1 and 4.3 ns to 6.8 and 7.5 ns (delay, tt), beyond the 4 ns budget, so the
    change was not kept.
 
-A lower comparator noise needs more gain in the first stage without more delay, and the window and
-ramp terms each need about a third of their present share.
+3. Wide first-stage pairs near weak inversion at about 2.5 times the current (comp_hi 30 um by
+   0.5 um at 40 uA, comp_lo 36 um by 0.35 um at 48 uA): 0.0757% in range A and 0.0687% in range B,
+   with the comparators down to 0.041% (``signoff sim`` jitter, tt, schematic, estimate). With the
+   bias filter capacitor and both tap capacitors raised to about 8 pF as well, the estimate reached
+   0.0595% and 0.0533%, with delays of 3.86 and 3.72 ns (delay, tt). Neither was kept. The wide
+   pair gates load the ramp, so fcenter_a fell to 3.10 MHz at ss_cold (below 3.2 MHz) and deviation
+   up there to 2.00%, fsupply_a rose to 1.36% and idd_a to 182 uA (all on the earlier, uncascoded
+   core). The 8 pF filters had not settled by the measurement window of supply and freq_a, which
+   then read 1.79% and a deviation of 3.30%.
+
+After three attempts the rows stay printed as unmet, at 0.118% and 0.114%. A .noise run with the
+contribution of each device put the ramp term mostly in the core mirrors and the bias filter
+resistor, and the window term in the filter resistor, the ladder copy and the reference. The ramp
+and window terms alone come to 0.064%, above the limit, and the comparators cannot be widened
+further without a buffer between the ramp and their gates. The bench adds the ramp and window terms
+in quadrature, although the filter resistor and the reference feed both through the shared gate
+line. How much of that noise cancels in the period was not computed.
