@@ -95,8 +95,9 @@ plan (R2-1 to R2-4) and of the review of the changed plan (R3-1 to R3-4) through
      - The period holds four comparator delays, not two
      - yes
      - C_B sized with four delays; the jitter estimate's period leaves the delays out, which
-       overstates every term a little
-     - freq_a, freq_b, delay
+       overstates every term a little. The model is not built yet, and its period must hold four
+       delays (signoff/pending, model rows)
+     - freq_a, freq_b; delay (``make bench-delay``, outside CI)
    * - R2-4
      - The centre-frequency rows can pass on the schematic while the drawn core misses
      - yes
