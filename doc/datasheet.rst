@@ -81,7 +81,117 @@ comparator delays t_d do not scale with the current.
 Electrical characteristics
 --------------------------
 
-RESULTS
+All figures come from the schematic with estimated wire loads, in the ``signoff run`` of the cells
+at commit b27c9fe. The typical column is tt (1.2 V, 25 C). The lowest and highest columns are over
+tt, ss_hot, ff_cold and ss_cold where the bench runs at every corner, and are empty where the
+specification asks for tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Lowest
+     - Highest
+     - Bench
+   * - Centre frequency, range A, code 0
+     - 3.2 to 4.8 MHz
+     - 3.892
+     - 3.223 (ss_cold)
+     - 4.665 (ff_cold)
+     - freq_a
+   * - Centre frequency, range B, code 0
+     - 0.8 to 1.2 MHz
+     - 0.976
+     - 0.806 (ss_cold)
+     - 1.170 (ff_cold)
+     - freq_b
+   * - Deviation at code +7, range A
+     - 2.0 to 3.0%
+     - 2.69
+     - 2.54 (ss_cold)
+     - 2.79 (ff_cold)
+     - freq_a
+   * - Deviation at code -7, range A
+     - 2.0 to 3.0%
+     - 2.66
+     - 2.59 (ss_hot)
+     - 2.76 (ff_cold)
+     - freq_a
+   * - Deviation at code +7, range B
+     - 2.0 to 3.0%
+     - 2.80
+     - 2.65 (ss_cold)
+     - 2.89 (ff_cold)
+     - freq_b
+   * - Deviation at code -7, range B
+     - 2.0 to 3.0%
+     - 2.75
+     - 2.69 (ss_hot)
+     - 2.85 (ff_cold)
+     - freq_b
+   * - Step DNL, worst of 14 steps, 30 mismatch samples
+     - at most 0.5 LSB
+     - 0.134
+     - 
+     - 
+     - dnl
+   * - Period jitter, range A, 1 sigma (estimate)
+     - at most 0.06%
+     - 0.119 (missed)
+     - 
+     - 
+     - jitter
+   * - Period jitter, range B, 1 sigma (estimate)
+     - at most 0.06%
+     - 0.114 (missed)
+     - 
+     - 
+     - jitter
+   * - Frequency change over 1.08 to 1.32 V, range A
+     - at most 1.0%
+     - 0.20
+     - 
+     - 
+     - supply
+   * - Supply current at 1.2 V, range A
+     - at most 200 uA
+     - 112.8
+     - 
+     - 
+     - supply
+   * - Frequency drift over -20 to 110 C, range A
+     - at most 3.0%
+     - 0.73
+     - 
+     - 
+     - tempco
+   * - Reference loop phase margin
+     - at least 60 deg
+     - 74.0
+     - 70.9 (ff_cold)
+     - 77.6 (ss_hot)
+     - ota
+   * - en to fourth rising clk_out edge, range A
+     - at most 5 us
+     - 2.83
+     - 2.30 (ff_cold)
+     - 3.47 (ss_cold)
+     - startup
+   * - First three periods after a range change
+     - at most 5% from settled
+     - 0.92
+     - 0.87 (ss_cold)
+     - 1.01 (ss_hot)
+     - range_step
+
+The jitter figures are estimates from a .noise run, in which the comparators give 0.099%, the ramp
+current 0.046% and the ladder window 0.045% in range A. The comparator delays are 4.09 ns (comp_hi)
+and 4.29 ns (comp_lo) at tt, and each moves by at most 0.16 ns over 1.08 to 1.32 V (``signoff sim``
+delay, tt, schematic, outside CI).
+The reference current reads 1.26 to 1.45% below Vref/R_ref over the corners (ota). The centre
+frequency does not depend on it, because R_ref cancels.
 
 Typical profile
 ---------------

@@ -48,7 +48,42 @@ described in [doc/design.rst](doc/design.rst) and its figures in
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic, with estimated wire loads, in the `signoff run
+signoff/crane_dither.toml` of the cells at commit b27c9fe. The bench named is a bench of that run,
+and the corners are tt (1.2 V, 25 C), ss_hot, ff_cold and ss_cold. Where a row holds at every corner,
+the range over the four corners is given.
+
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| profile_typical, steps right | at least 28 | 28 of 28, 180 clock edges seen by both controller and clk_out | tt | profile |
+| profile_corners | at least 28 | 28 at every corner | all | profile |
+| fcenter_a | 3.2 to 4.8 MHz | 3.223 (ss_cold) to 4.665 (ff_cold), 3.892 at tt | all | freq_a |
+| fcenter_b | 0.8 to 1.2 MHz | 0.806 (ss_cold) to 1.170 (ff_cold), 0.976 at tt | all | freq_b |
+| deviation_a_up, deviation_a_down | 2.0 to 3.0% | 2.54 to 2.79%, 2.69 and 2.66% at tt | all | freq_a |
+| deviation_b_up, deviation_b_down | 2.0 to 3.0% | 2.65 to 2.89%, 2.80 and 2.75% at tt | all | freq_b |
+| dnl | at most 0.5 LSB | 0.134 LSB, worst of 30 mismatch samples | tt | dnl |
+| dnl_direction | 0 | 0 in every sample | all | dnl |
+| jitter_a (estimate) | at most 0.06% | **0.119%, missed** | tt | jitter |
+| jitter_b (estimate) | at most 0.06% | **0.114%, missed** | tt | jitter |
+| fsupply_a | at most 1.0% | 0.20% | tt | supply |
+| idd_a | at most 200 uA | 112.8 uA | tt | supply |
+| fdrift_temp (stretch) | at most 3.0% | 0.73% | tt | tempco |
+| ota_phase_margin | at least 60 deg | 70.9 (ff_cold) to 77.6 deg | all | ota |
+| startup | at most 5 us | 2.30 to 3.47 us (ss_cold) | all | startup |
+| range_step_settle (own row) | at most 5% | 0.87 to 1.01% (ss_hot) | all | range_step |
+| ctrl_bench, ctrl_reset | 0 | 0 and 0 | tt | ctrl (Icarus Verilog) |
+| emi_reduction, model_agreement_a and _b | | not measured, the model is not built | | |
+| flow rows of the controller | | not measured, the controller has not been through the flow | | |
+
+The run ends with SIGNOFF OPEN. The jitter rows are missed after three attempts (see
+[doc/attempts.rst](doc/attempts.rst)), and they, the rows of the parts not yet built and the
+project's own open items stand in [signoff/pending](signoff/pending). The two faults of the
+configuration (a source unit of the wrong weight, and a controller that turns at code 6) are caught.
+
+![Mean frequency of each step of one profile at tt](doc/profile_tt.png)
+
+The plot is made by `measure/plot_profile.py` from the step table of the profile bench at tt
+(`make profile-plot PROFILE_CSV=...`).
 
 ## Getting started
 
