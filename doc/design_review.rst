@@ -2,8 +2,8 @@ Design review
 =============
 
 This table follows every finding of the plan's review (DR1 to DR13), of the second review of the
-plan (R2-1 to R2-4) and of the review of the changed plan (R3-1 to R3-4) through the design. A bench named here is a ``signoff`` bench of
-``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
+plan (R2-1 to R2-4) and of the review of the changed plan (R3-1 to R3-4) through the design. A
+bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,8 @@ plan (R2-1 to R2-4) and of the review of the changed plan (R3-1 to R3-4) through
    * - DR13
      - Emission met only at 2.5% deviation or more
      - yes
-     - 2.76% up and 2.77% down in range A at tt
+     - Units trimmed and the source feed cascoded, so that range A reads 2.54 to 2.79% over the
+       corners (``signoff run``, schematic)
      - freq_a at every corner; the model's emission row is pending
    * - R2-1
      - The comparator error enters the period through both crossings of comp_hi, so the plan's
