@@ -24,7 +24,7 @@ Pins
      - 0.30 V reference, through about 10 kOhm
    * - en
      - input
-     - high runs the clock; low holds the ramp at ground, selects range B and resets the controller
+     - high runs the clock, and low holds the ramp at ground, selects range B and resets the controller
    * - range
      - input
      - low selects range A (4.00 MHz), high range B (1.00 MHz)

@@ -40,7 +40,7 @@ described in [doc/design.rst](doc/design.rst) and its figures in
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vref | input | 0.30 V reference, through about 10 kOhm |
-| en | input | high runs the clock; low holds the ramp at ground, selects range B and resets the controller |
+| en | input | high runs the clock, and low holds the ramp at ground, selects range B and resets the controller |
 | range | input | low selects range A (4.00 MHz), high range B (1.00 MHz), taken at the next charge ramp |
 | step32 | input | low steps the code every 4 clocks, high every 32 clocks |
 | dither_en | input | low holds the code at 0 |
