@@ -16,10 +16,17 @@ xmosc ish pbf vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16
 xmnbp nbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmnb nbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* Charge cascode gate, 1.25 uA into a narrow NMOS diode, about 0.57 V at tt
-* The diode runs in strong inversion, so it moves less over temperature than the cascode's own gate voltage.
+* Charge cascode gate, a replica of the cascode on a diode four times wider than the shared node's
+* density, so that the copy's drain sits a fixed step below nsh over temperature and keeps headroom
 xmcf vcas pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmcd vcas vcas vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmct vcas vcas vcm vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmcb vcm vcm vss vss sg13_lv_nmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+
+* Source feed cascode gate, a replica of that cascode on unit-density fingers, so that the feed
+* copy's drain sits at vsnkd like its diode
+xmqf vcasq pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmqt vcasq vcasq vqm vss sg13_lv_nmos w=1.8u l=1u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u
+xmqb vqm vqm vss vss sg13_lv_nmos w=15u l=16u ng=15 as=4.5p ad=4.5p ps=30.6u pd=30.6u
 
 * Sink unit bias, about 1.36 uA into 33 unit fingers for 41 nA a unit
 * Both arrays aim at 2.5% in range A at tt, because range B and ff_cold read up to 20% more.
@@ -31,9 +38,9 @@ xck vsnk vss cap_cmim w=25.7u l=25.7u
 * Source unit bias, fed by a copy of the sink unit diode so that both arrays follow one current
 * The copy has the units' long fingers, which keeps the share of each unit in I_osc over corners.
 xmsf sf vsnkd vss vss sg13_lv_nmos w=33u l=16u ng=33 as=9.9p ad=9.9p ps=66.6u pd=66.6u
-* Cascode on vcas, so the copy's drain no longer follows the supply
-xmsc vsrcd vcas sf vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* 32 fingers, one fewer than the copy, to lift code +7 above 2.5% at 1.08 V
+* Cascode, so the copy's drain no longer follows the supply
+xmsc vsrcd vcasq sf vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* 32 fingers, one fewer than the copy, because with 33 the source step read 3% below the sink step
 xmsd vsrcd vsrcd vdd vdd sg13_lv_pmos w=32u l=16u ng=32 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 xrs vsrcd vsrc vss rppd w=0.5u l=197u b=0
 xcs vsrc vdd cap_cmim w=25.7u l=25.7u
@@ -43,4 +50,7 @@ cw1 pbf vss 5f
 cw2 vsrcd vss 3f
 cw3 vsnkd vss 3f
 cw4 sf vss 2f
+cw5 vcm vss 1f
+cw6 vcasq vss 2f
+cw7 vqm vss 1f
 .ends bias

@@ -10,13 +10,17 @@ The reference (``ref``) forces 0.30 V across R_ref (30 kOhm of rppd) with a PMOS
 NMOS pass device in weak inversion, and mirrors the 10 uA into the PMOS diode that sets ``pbias``.
 The bias cell (``bias``) copies ``pbias`` through one RC-filtered gate line (100 kOhm, 1 pF) into the
 ladder (I_lad) and into the shared node (I_osc), so that the noise of the two is common. It also
-makes ``nbias`` for the comparator tails, the two unit bias lines of the arrays and ``vcas``, the
-cascode gate (about 0.57 V at tt), from a 1.25 uA copy of ``pbias`` into a narrow NMOS diode.
+makes ``nbias`` for the comparator tails, the two unit bias lines of the arrays and two cascode
+gate lines. Each cascode gate comes from a replica stack fed by a small copy of ``pbias``, a diode
+matched to the cascode over a diode of the density of the device below it, so that the cascoded
+drain tracks its reference node over temperature instead of a fixed voltage.
 
 The shared node ``nsh`` is an NMOS diode (16 um by 8 um) in the core. The discharge sink is a copy of
 it, and the charge source is a second copy, cascoded from ``vcas``, into a PMOS diode (30 um by 8 um)
-and mirror (32 um by 8 um). The diode is narrower than the mirror to make up for the lower drain
-voltage of the cascoded copy. Each is steered either to the ramp or to a dump, so the mirrors never
+and mirror (32 um by 8 um). The lower diode of the ``vcas`` replica is four times wider than the
+density of ``nsh``, so the copy's drain sits 60 to 90 mV below ``nsh`` and the cascode keeps at least
+0.13 V at ss_cold and 1.08 V. The PMOS diode is narrower than the mirror to make up for the lower
+drain voltage of the cascoded copy. Each is steered either to the ramp or to a dump, so the mirrors never
 collapse. C_A is 8 cap_cmim units of 0.5 pF and C_B is 26 units on the ramp, with C_B's lower plate
 switched to vss by a 10 um NMOS.
 
@@ -30,10 +34,13 @@ Dither arrays
 Each array has 7 units of 1 um by 16 um, in groups of 1, 2 and 4 repeated instances, each steered by
 a pair of minimum switches. The sink units follow an NMOS diode of 33 unit fingers that a PMOS copy
 of ``pbias`` feeds. The source units follow a PMOS diode of 32 unit fingers, which a 33-finger NMOS
-copy of the sink diode feeds through a cascode on ``vcas``, so both arrays follow one current and each
-unit stays near 0.4% of I_osc at every corner. Without the cascode the copy's drain follows the
-supply, and code +7 then reads below 2.5% at 1.08 V. The source diode has one finger fewer than the
-copy to lift code +7 at the slow corners.
+copy of the sink diode feeds through a cascode. The cascode's gate replica sits on unit-density
+fingers, so the copy's drain stays 30 to 50 mV above the sink diode's gate over temperature, and
+both arrays follow one current. With a 33-finger source diode each unit was 0.37% to 0.41% of I_osc
+in DC runs of the core and arrays at the tt and ff process corners over -20 to 110 C and 1.08 to
+1.32 V, but the source step read 3% below the sink step, so the source diode has one finger fewer.
+Without the cascode the copy's drain follows the supply, and code +7 then reads below 2.5% at
+1.08 V.
 
 Ladder segment
 --------------
@@ -88,7 +95,7 @@ Changes from the plan
   and charged with it during the first half period, and it first opens at V_L. The first half period
   after en is a range-B one, and a later change of range moves little charge.
 - The period contains four comparator delays, not two, so C_B is sized for (C_A + C_B)/C_A near 4.2.
-- Only the charge copy and the source feed copy are cascoded, both from ``vcas``. The shared node
+- Only the charge copy and the source feed copy are cascoded, each from its own replica gate line. The shared node
   diode, its copies and the charge mirror are 8 um long instead, and the units are 16 um long. The
   discharge copy is not cascoded, because at V_L (0.35 V) a cascode would keep less than 0.1 V.
 - The source unit bias is fed from the sink unit diode instead of from ``nbias``.

@@ -82,3 +82,18 @@ vref did not cure it, nor did gmin of 1e-11 alone (freq_b at tt still stopped at
 of 1e-11 and the transient step held at or below 0.5 ns, all four cases ran through (``signoff
 sim`` freq_a ff_cold, freq_b tt, startup tt, range_step tt, schematic), and every transient bench of
 the whole oscillator now uses both. The cause inside the device models was not found.
+
+Cascode gate fixed against temperature
+--------------------------------------
+The first cascode gate ``vcas`` was a single NMOS diode on a 1.25 uA copy of ``pbias``, and both
+cascodes hung from it. From -20 to 110 C it rose 41 mV while the cascode's own gate voltage fell
+65 mV, so the charge copy's drain climbed 106 mV, the charge-to-discharge current ratio went from
+1.006 to 1.043 at tt, and the source feed copy's drain moved away from the sink diode's gate. At ff,
+110 C, outside the CI corners, range B then read 1.203 MHz at 1.08 V and a deviation up of 3.016%
+at 1.32 V, both past their limits. Each cascode now takes its gate from its own replica stack, a
+diode matched to the cascode over a diode at the density of the device below it (four times wider
+than the shared node's density for the charge copy, to keep headroom at ss_cold). The ratio now
+stays within 1.002 to 1.030 over temperature and supply at tt and ff, and range B reads 1.178 MHz
+and 2.69% there (``signoff sim`` freq_b at ff, 110 C, 1.08 V and 1.32 V, from a scratch
+configuration, schematic, with a 33-finger source diode). The source diode stays at 32 fingers,
+because with 33 the source step read 3% below the sink step and code +7 read 2.47% at ss_hot.

@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows every finding of the plan's review (DR1 to DR13), of the second review of the
-plan (R2-1 to R2-4) and of the review of the changed plan (R3-1 to R3-4) through the design. A
+plan (R2-1 to R2-4) and of the two reviews of the changed plan (R3-1 to R3-4 and R4-1 to R4-3)
+through the design. A
 bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
 
 .. list-table::
@@ -128,9 +129,38 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - no
      - Not fixed yet. A periodic refresh of the plate while range A runs would hold it at vss
      - nothing yet; listed in signoff/pending (plate_leakage)
+   * - R4-1
+     - The single cascode gate rises with temperature while the cascode's gate voltage falls, so the
+       charge current gains 4% on the discharge current at 110 C and range B reads 1.203 MHz at ff,
+       110 C and 1.08 V
+     - yes
+     - The charge cascode takes its gate from a replica stack over a diode four times wider than
+       the shared node's density. 1.178 MHz in the same case (see doc/design_notes.rst)
+     - freq_b at ff, 110 C, 1.08 V from a scratch configuration; the crossing is not in CI, and
+       signoff/pending lists it (crossings)
+   * - R4-2
+     - The source feed copy's drain follows the same gate, so the source step gains 4% from -20 to
+       110 C and deviation_b_up reads 3.016% at ff, 110 C and 1.32 V
+     - yes
+     - The source feed cascode takes its gate from a replica on unit-density fingers, and the source
+       diode is back at 33 fingers. 2.69% in the same case
+     - freq_b at ff, 110 C, 1.32 V from a scratch configuration; listed under crossings
+   * - R4-3
+     - The bias comment and the design page described the cascode gate's temperature behaviour and
+       the unit share wrongly
+     - no
+     - Both rewritten with the new gate lines and the measured spread of the unit share
+     - nothing runs on it
 
-The review of the changed plan also worked through start-up at ss_cold (3.47 us), the C_B ratio
+The first review of the changed plan also worked through start-up at ss_cold (3.47 us), the C_B ratio
 (4·f_B/f_A of 1.006 at ss_hot and 1.000 at ss_cold), the correlation from the shared gate line
 (0.054% against 0.079% with separate lines) and the headroom of the mirrors, and found no fault in
 them. Those figures come from its own runs on the schematic and are not repeated in CI, apart from
 the startup bench.
+
+The second review of the changed plan found no fault in the headroom of the charge cascode and of
+the PMOS mirror at the ramp's top, the start-up of the cascode gate (0.5 V within 195 ns of en at
+every corner, with no second operating point), its noise (about 0.0005 points of jitter) and its
+supply change (1.9 mV over 1.08 to 1.32 V). It found the charge current 0 to 4.7% above the
+discharge current, which sets a duty cycle of 48.9 to 50% that no row judges. Those figures come
+from its runs on the single-gate design, before the fix of R4-1 and R4-2.
