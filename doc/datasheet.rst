@@ -82,7 +82,7 @@ Electrical characteristics
 --------------------------
 
 All figures come from the schematic with estimated wire loads, in the ``signoff run`` of the cells
-at commit b27c9fe. The typical column is tt (1.2 V, 25 C). The lowest and highest columns are over
+at commit b4ff439. The typical column is tt (1.2 V, 25 C). The lowest and highest columns are over
 tt, ss_hot, ff_cold and ss_cold where the bench runs at every corner, and are empty where the
 specification asks for tt only.
 
@@ -98,32 +98,32 @@ specification asks for tt only.
    * - Centre frequency, range A, code 0
      - 3.2 to 4.8 MHz
      - 3.892
-     - 3.223 (ss_cold)
-     - 4.665 (ff_cold)
+     - 3.262 (ss_cold)
+     - 4.679 (ff_cold)
      - freq_a
    * - Centre frequency, range B, code 0
      - 0.8 to 1.2 MHz
      - 0.976
-     - 0.806 (ss_cold)
-     - 1.170 (ff_cold)
+     - 0.816 (ss_cold)
+     - 1.173 (ff_cold)
      - freq_b
    * - Deviation at code +7, range A
      - 2.0 to 3.0%
-     - 2.69
-     - 2.54 (ss_cold)
-     - 2.79 (ff_cold)
+     - 2.66
+     - 2.55 (ss_hot)
+     - 2.78 (ff_cold)
      - freq_a
    * - Deviation at code -7, range A
      - 2.0 to 3.0%
      - 2.66
-     - 2.59 (ss_hot)
-     - 2.76 (ff_cold)
+     - 2.58 (ss_hot)
+     - 2.75 (ff_cold)
      - freq_a
    * - Deviation at code +7, range B
      - 2.0 to 3.0%
-     - 2.80
-     - 2.65 (ss_cold)
-     - 2.89 (ff_cold)
+     - 2.77
+     - 2.67 (ss_hot)
+     - 2.88 (ff_cold)
      - freq_b
    * - Deviation at code -7, range B
      - 2.0 to 3.0%
@@ -133,13 +133,13 @@ specification asks for tt only.
      - freq_b
    * - Step DNL, worst of 14 steps, 30 mismatch samples
      - at most 0.5 LSB
-     - 0.134
+     - 0.098
      - 
      - 
      - dnl
    * - Period jitter, range A, 1 sigma (estimate)
      - at most 0.06%
-     - 0.119 (missed)
+     - 0.118 (missed)
      - 
      - 
      - jitter
@@ -157,13 +157,13 @@ specification asks for tt only.
      - supply
    * - Supply current at 1.2 V, range A
      - at most 200 uA
-     - 112.8
+     - 113.5
      - 
      - 
      - supply
    * - Frequency drift over -20 to 110 C, range A
      - at most 3.0%
-     - 0.73
+     - 0.62
      - 
      - 
      - tempco
@@ -176,14 +176,14 @@ specification asks for tt only.
    * - en to fourth rising clk_out edge, range A
      - at most 5 us
      - 2.83
-     - 2.30 (ff_cold)
-     - 3.47 (ss_cold)
+     - 2.29 (ff_cold)
+     - 3.46 (ss_hot)
      - startup
    * - First three periods after a range change
      - at most 5% from settled
      - 0.92
-     - 0.87 (ss_cold)
-     - 1.01 (ss_hot)
+     - 0.86 (ss_cold)
+     - 1.03 (ss_hot)
      - range_step
 
 The jitter figures are estimates from a .noise run, in which the comparators give 0.099%, the ramp

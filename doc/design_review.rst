@@ -79,7 +79,7 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
    * - DR13
      - Emission met only at 2.5% deviation or more
      - yes
-     - Units trimmed and the source feed cascoded, so that range A reads 2.54 to 2.79% over the
+     - Units trimmed and the source feed cascoded, so that range A reads 2.55 to 2.78% over the
        corners (``signoff run``, schematic)
      - freq_a at every corner; the model's emission row is pending
    * - R2-1

@@ -49,7 +49,7 @@ described in [doc/design.rst](doc/design.rst) and its figures in
 ## Results
 
 Every figure below comes from the schematic, with estimated wire loads, in the `signoff run
-signoff/crane_dither.toml` of the cells at commit b27c9fe. The bench named is a bench of that run,
+signoff/crane_dither.toml` of the cells at commit b4ff439. The bench named is a bench of that run,
 and the corners are tt (1.2 V, 25 C), ss_hot, ff_cold and ss_cold. Where a row holds at every corner,
 the range over the four corners is given.
 
@@ -57,20 +57,20 @@ the range over the four corners is given.
 |---|---|---|---|---|
 | profile_typical, steps right | at least 28 | 28 of 28, 180 clock edges seen by both controller and clk_out | tt | profile |
 | profile_corners | at least 28 | 28 at every corner | all | profile |
-| fcenter_a | 3.2 to 4.8 MHz | 3.223 (ss_cold) to 4.665 (ff_cold), 3.892 at tt | all | freq_a |
-| fcenter_b | 0.8 to 1.2 MHz | 0.806 (ss_cold) to 1.170 (ff_cold), 0.976 at tt | all | freq_b |
-| deviation_a_up, deviation_a_down | 2.0 to 3.0% | 2.54 to 2.79%, 2.69 and 2.66% at tt | all | freq_a |
-| deviation_b_up, deviation_b_down | 2.0 to 3.0% | 2.65 to 2.89%, 2.80 and 2.75% at tt | all | freq_b |
-| dnl | at most 0.5 LSB | 0.134 LSB, worst of 30 mismatch samples | tt | dnl |
+| fcenter_a | 3.2 to 4.8 MHz | 3.262 (ss_cold) to 4.679 (ff_cold), 3.892 at tt | all | freq_a |
+| fcenter_b | 0.8 to 1.2 MHz | 0.816 (ss_cold) to 1.173 (ff_cold), 0.976 at tt | all | freq_b |
+| deviation_a_up, deviation_a_down | 2.0 to 3.0% | 2.55 to 2.78%, 2.66 and 2.66% at tt | all | freq_a |
+| deviation_b_up, deviation_b_down | 2.0 to 3.0% | 2.67 to 2.88%, 2.77 and 2.75% at tt | all | freq_b |
+| dnl | at most 0.5 LSB | 0.098 LSB, worst of 30 mismatch samples | tt | dnl |
 | dnl_direction | 0 | 0 in every sample | all | dnl |
-| jitter_a (estimate) | at most 0.06% | **0.119%, missed** | tt | jitter |
+| jitter_a (estimate) | at most 0.06% | **0.118%, missed** | tt | jitter |
 | jitter_b (estimate) | at most 0.06% | **0.114%, missed** | tt | jitter |
 | fsupply_a | at most 1.0% | 0.20% | tt | supply |
-| idd_a | at most 200 uA | 112.8 uA | tt | supply |
-| fdrift_temp (stretch) | at most 3.0% | 0.73% | tt | tempco |
+| idd_a | at most 200 uA | 113.5 uA | tt | supply |
+| fdrift_temp (stretch) | at most 3.0% | 0.62% | tt | tempco |
 | ota_phase_margin | at least 60 deg | 70.9 (ff_cold) to 77.6 deg | all | ota |
-| startup | at most 5 us | 2.30 to 3.47 us (ss_cold) | all | startup |
-| range_step_settle (own row) | at most 5% | 0.87 to 1.01% (ss_hot) | all | range_step |
+| startup | at most 5 us | 2.29 to 3.46 us (ss_hot) | all | startup |
+| range_step_settle (own row) | at most 5% | 0.86 to 1.03% (ss_hot) | all | range_step |
 | ctrl_bench, ctrl_reset | 0 | 0 and 0 | tt | ctrl (Icarus Verilog) |
 | emi_reduction, model_agreement_a and _b | | not measured, the model is not built | | |
 | flow rows of the controller | | not measured, the controller has not been through the flow | | |
