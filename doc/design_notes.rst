@@ -81,7 +81,11 @@ fallen to about 1e-21 s, so the node only names where the check began. A 1 TOhm 
 vref did not cure it, nor did gmin of 1e-11 alone (freq_b at tt still stopped at 4.12 us). With gmin
 of 1e-11 and the transient step held at or below 0.5 ns, all four cases ran through (``signoff
 sim`` freq_a ff_cold, freq_b tt, startup tt, range_step tt, schematic), and every transient bench of
-the whole oscillator now uses both. The cause inside the device models was not found.
+the whole oscillator now uses both. Every CI run since has run through. The failure came back once
+outside CI, in freq_b at ff, 110 C and 1.32 V, at 11.51 us and with the same node. The same deck ran
+through with method=trap and with gear at the default reltol, and the two read the centre frequency
+within 0.06% of each other. A rerun inside the deck does not help, because ``signoff`` rightly takes
+the first failed analysis as the run's result. The cause inside the device models was not found.
 
 Cascode gate fixed against temperature
 --------------------------------------
@@ -96,4 +100,6 @@ than the shared node's density for the charge copy, to keep headroom at ss_cold)
 stays within 1.002 to 1.030 over temperature and supply at tt and ff, and range B reads 1.178 MHz
 and 2.69% there (``signoff sim`` freq_b at ff, 110 C, 1.08 V and 1.32 V, from a scratch
 configuration, schematic, with a 33-finger source diode). The source diode stays at 32 fingers,
-because with 33 the source step read 3% below the sink step and code +7 read 2.47% at ss_hot.
+because with 33 the source step read 3% below the sink step and code +7 read 2.47% at ss_hot. With 32
+fingers deviation_b_up reads 2.77% at ff, 110 C and 1.32 V (ngspice on the deck of that scratch run,
+with method=trap, see the timestep note above).

@@ -142,8 +142,8 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - The source feed copy's drain follows the same gate, so the source step gains 4% from -20 to
        110 C and deviation_b_up reads 3.016% at ff, 110 C and 1.32 V
      - yes
-     - The source feed cascode takes its gate from a replica on unit-density fingers, and the source
-       diode is back at 33 fingers. 2.69% in the same case
+     - The source feed cascode takes its gate from a replica on unit-density fingers. 2.69% in the
+       same case with a 33-finger source diode, and 2.77% with the 32 fingers that are kept
      - freq_b at ff, 110 C, 1.32 V from a scratch configuration; listed under crossings
    * - R4-3
      - The bias comment and the design page described the cascode gate's temperature behaviour and
