@@ -16,14 +16,14 @@ xmosc ish pbf vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16
 xmnbp nbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmnb nbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* Charge cascode gate, a replica of the cascode on a diode four times wider than the shared node's
-* density, so that the copy's drain sits a fixed step below nsh over temperature and keeps headroom
+* Charge cascode gate, a replica of the cascode over a diode four times wider than the shared node's
+* density, so that the copy's drain tracks nsh, 47 to 88 mV below it, and keeps headroom
 xmcf vcas pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmct vcas vcas vcm vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmcb vcm vcm vss vss sg13_lv_nmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * Source feed cascode gate, a replica of that cascode on unit-density fingers, so that the feed
-* copy's drain sits at vsnkd like its diode
+* copy's drain tracks vsnkd, 26 to 59 mV above it
 xmqf vcasq pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmqt vcasq vcasq vqm vss sg13_lv_nmos w=1.8u l=1u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u
 xmqb vqm vqm vss vss sg13_lv_nmos w=15u l=16u ng=15 as=4.5p ad=4.5p ps=30.6u pd=30.6u

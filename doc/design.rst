@@ -18,8 +18,10 @@ drain tracks its reference node over temperature instead of a fixed voltage.
 The shared node ``nsh`` is an NMOS diode (16 um by 8 um) in the core. The discharge sink is a copy of
 it, and the charge source is a second copy, cascoded from ``vcas``, into a PMOS diode (30 um by 8 um)
 and mirror (32 um by 8 um). The lower diode of the ``vcas`` replica is four times wider than the
-density of ``nsh``, so the copy's drain sits 60 to 90 mV below ``nsh`` and the cascode keeps at least
-0.13 V at ss_cold and 1.08 V. The PMOS diode is narrower than the mirror to make up for the lower
+density of ``nsh``, so the copy's drain sits 47 to 88 mV below ``nsh`` over the corners and the
+cascode keeps 0.127 V at ss_cold and 1.08 V, 20 mV above its saturation voltage. The narrow PMOS
+feeds of both replica stacks carry 1.1 to 1.35 times their nominal share of ``pbias``, which moves
+these offsets by a few millivolts and no row. The PMOS diode is narrower than the mirror to make up for the lower
 drain voltage of the cascoded copy. Each is steered either to the ramp or to a dump, so the mirrors never
 collapse. C_A is 8 cap_cmim units of 0.5 pF and C_B is 26 units on the ramp, with C_B's lower plate
 switched to vss by a 10 um NMOS.
@@ -35,8 +37,8 @@ Each array has 7 units of 1 um by 16 um, in groups of 1, 2 and 4 repeated instan
 a pair of minimum switches. The sink units follow an NMOS diode of 33 unit fingers that a PMOS copy
 of ``pbias`` feeds. The source units follow a PMOS diode of 32 unit fingers, which a 33-finger NMOS
 copy of the sink diode feeds through a cascode. The cascode's gate replica sits on unit-density
-fingers, so the copy's drain stays 30 to 50 mV above the sink diode's gate over temperature, and
-both arrays follow one current. With a 33-finger source diode each unit was 0.37% to 0.41% of I_osc
+fingers, so the copy's drain stays 26 to 59 mV above the sink diode's gate over corners, supply and
+temperature, and both arrays follow one current. With a 33-finger source diode each unit was 0.37% to 0.41% of I_osc
 in DC runs of the core and arrays at the tt and ff process corners over -20 to 110 C and 1.08 to
 1.32 V, but the source step read 3% below the sink step, so the source diode has one finger fewer.
 Without the cascode the copy's drain follows the supply, and code +7 then reads below 2.5% at

@@ -2,8 +2,8 @@ Design review
 =============
 
 This table follows every finding of the plan's review (DR1 to DR13), of the second review of the
-plan (R2-1 to R2-4) and of the two reviews of the changed plan (R3-1 to R3-4 and R4-1 to R4-3)
-through the design. A
+plan (R2-1 to R2-4) and of the three reviews of the changed plan (R3-1 to R3-4, R4-1 to R4-3 and
+R5-1) through the design. A
 bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
 
 .. list-table::
@@ -151,6 +151,13 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - no
      - Both rewritten with the new gate lines and the measured spread of the unit share
      - nothing runs on it
+   * - R5-1
+     - The bias comment and the design page gave the replica stacks as matched and the cascoded
+       drains at fixed points, while the narrow feeds run 1.1 to 1.35 times their nominal current
+       and the drains sit 47 to 88 mV below ``nsh`` and 26 to 59 mV above ``vsnkd``
+     - no
+     - Comment and design page rewritten with the measured ranges
+     - nothing runs on it
 
 The first review of the changed plan also worked through start-up at ss_cold (3.47 us), the C_B ratio
 (4·f_B/f_A of 1.006 at ss_hot and 1.000 at ss_cold), the correlation from the shared gate line
@@ -164,3 +171,10 @@ every corner, with no second operating point), its noise (about 0.0005 points of
 supply change (1.9 mV over 1.08 to 1.32 V). It found the charge current 0 to 4.7% above the
 discharge current, which sets a duty cycle of 48.9 to 50% that no row judges. Those figures come
 from its runs on the single-gate design, before the fix of R4-1 and R4-2.
+
+The third review of the changed plan looked at the replica gate lines alone and found no fault in
+their start-up (``vcasq`` within 10 mV 0.47 us after en at ss_hot, and the fourth clock edge at
+3.46 us), the headroom at 1.08 V (20 mV of margin on the charge cascode at ss_cold, 14 mV at the worst
+of 30 mismatch seeds, and at least 164 mV on the source feed cascode), the mismatch of the narrow
+feeds (sigma 1.2 to 1.8%), the noise of ``vcas`` and the added supply current (below 1 uA). It did
+not run freq_b, start-up at tt and ff_cold, or mismatch at tt and ff_cold.
