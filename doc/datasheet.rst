@@ -81,10 +81,10 @@ comparator delays t_d do not scale with the current.
 Electrical characteristics
 --------------------------
 
-All figures come from the schematic with estimated wire loads, in the ``signoff run`` of the cells
-at commit b4ff439. The typical column is tt (1.2 V, 25 C). The lowest and highest columns are over
-tt, ss_hot, ff_cold and ss_cold where the bench runs at every corner, and are empty where the
-specification asks for tt only.
+All figures come from the schematic with estimated wire loads, in the ``signoff run`` of the circuit
+at commit b4ff439 (later commits change comments and documents only). The typical column is tt
+(1.2 V, 25 C). The lowest and highest columns are over tt, ss_hot, ff_cold and ss_cold where the
+bench runs at every corner, and are empty where the specification asks for tt only.
 
 .. list-table::
    :header-rows: 1

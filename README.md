@@ -49,9 +49,10 @@ described in [doc/design.rst](doc/design.rst) and its figures in
 ## Results
 
 Every figure below comes from the schematic, with estimated wire loads, in the `signoff run
-signoff/crane_dither.toml` of the cells at commit b4ff439. The bench named is a bench of that run,
-and the corners are tt (1.2 V, 25 C), ss_hot, ff_cold and ss_cold. Where a row holds at every corner,
-the range over the four corners is given.
+signoff/crane_dither.toml` of the circuit at commit b4ff439 (later commits change comments and
+documents only). The bench named is a bench of that run, and the corners are tt (1.2 V, 25 C),
+ss_hot, ff_cold and ss_cold. Where a row holds at every corner, the range over the four corners is
+given.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
