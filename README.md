@@ -103,7 +103,9 @@ Run the tests of the measurement code:
     bash scripts/setup.sh && make test
 
 The whole sign-off is `make signoff`, and `.ci/run` runs set-up, the tests, `signoff run` and
-prints `signoff/pending`. On a clean clone with an empty HOME, `.ci/run` took 683 s on 8 cores. Only a last line of SIGNOFF PASS is signed off. While items stand in
+prints `signoff/pending`. On a clean clone with an empty HOME, `.ci/run` took 683 s on 8 cores.
+
+Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand in
 `signoff/pending`, the run ends with SIGNOFF OPEN.
 
 ## Make targets
