@@ -30,9 +30,7 @@ c1 clklo 0 53f
 c2 clknom 0 53f
 c3 clkhi 0 53f
 
-* A 1 TOhm shunt on every node, 1 pF at vref and gmin of 1e-11 avoid the timestep failures
-* seen at the vref node; the 0.1 ns step already keeps the step below 0.5 ns
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+.include $ROOT/benches/transient_options.sp
 .save v(ramp) v(clklo) v(clknom) v(clkhi) v(xlo.vh) v(xlo.vl) v(xnom.vh) v(xnom.vl) v(xhi.vh) v(xhi.vl)
 
 .control

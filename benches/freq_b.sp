@@ -26,9 +26,7 @@ c0 clk0 0 55f
 cp clkp 0 55f
 cm clkm 0 55f
 
-* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
-* avoid the timestep failures seen at the vref node
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+.include $ROOT/benches/transient_options.sp
 .save v(clk0) v(clkp) v(clkm)
 
 .control

@@ -22,9 +22,7 @@ xdut vref en range step32 dither_en clk_out vdd 0 crane_dither
 * 50 fF load plus the controller's clock pin
 cload clk_out 0 53f
 
-* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
-* avoid the timestep failures seen at the vref node
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+.include $ROOT/benches/transient_options.sp
 .save v(en) v(clk_out) v(xdut.tick) v(xdut.src0) v(xdut.src1) v(xdut.src2) v(xdut.snk0) v(xdut.snk1) v(xdut.snk2)
 
 .control

@@ -19,9 +19,7 @@ cload clk_out 0 53f
 rh1 vdd half 1meg
 rh2 half 0 1meg
 
-* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
-* avoid the timestep failures seen at the vref node
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+.include $ROOT/benches/transient_options.sp
 .save v(en) v(clk_out) v(half)
 
 .control

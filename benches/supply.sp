@@ -31,9 +31,7 @@ c1 clk 0 53f
 c2 clklo 0 53f
 c3 clkhi 0 53f
 
-* A 1 TOhm shunt on every node, 1 pF at vref, gmin of 1e-11 and a 0.5 ns step limit
-* avoid the timestep failures seen at the vref node
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+.include $ROOT/benches/transient_options.sp
 .save v(clk) v(clklo) v(clkhi) i(vdd)
 
 .control
