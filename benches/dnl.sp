@@ -32,6 +32,9 @@ rk0 s0x k0 1k
 rk1 s1x k1 1k
 rk2 s2x k2 1k
 
+* Start the filtered gate lines near their diodes, to avoid a false operating point
+.nodeset v(vsrc)=0.7 v(vsnk)=0.5 v(xbias.pbf)=0.6
+
 .control
 dc vcode 0 7 1
 let i_src = i(vmsrc)
@@ -48,7 +51,8 @@ echo "unit_share_snk_pct = $&share_snk"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata dnl.dat code i_src i_snk
+let vpbf = v(xbias.pbf)
+wrdata dnl.dat code i_src i_snk vsrc vsnk vpbf
 .endc
 
 .end

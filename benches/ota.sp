@@ -18,8 +18,19 @@ xlad vh vl 0 ladder
 xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 xclo vl vl lo pbias vdd 0 comp_lo
 
+.nodeset v(vsrc)=0.7 v(vsnk)=0.3 v(xbias.pbf)=0.6
+
 .control
 op
+
+* Filtered bias lines, checked against the rails by the post step
+let vpbf = v(xbias.pbf)
+let vsrc = v(vsrc)
+let vsnk = v(vsnk)
+echo "bias_pbf_v = $&vpbf"
+echo "bias_vsrc_v = $&vsrc"
+echo "bias_vsnk_v = $&vsnk"
+
 let vsd = 1000 * (v(xref.tail) - v(ng))
 let margin = vsd - 100
 let ierr = 100 * (v(xref.fb) / v(vref) - 1)

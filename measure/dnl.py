@@ -2,11 +2,14 @@
 
 import numpy as np
 
-from measure.waves import MeasureError, print_figures, progress, read_table, run, signoff_file
+from measure.rails import check_rails
+from measure.waves import (MeasureError, print_figures, progress, read_table, run, signoff_file,
+                           supply_voltage)
 
 CODES = 8
 SINK_OFFSET = 10
 TIE = 1e-9
+BIAS_LINES = ["vsrc", "vsnk", "vpbf"]
 
 
 def order_by_code(code, *currents):
@@ -54,7 +57,12 @@ def dnl_figures(code, i_src, i_snk):
 def main():
     path = signoff_file("dnl.dat")
     progress(f"dnl: reading {path}")
-    table = read_table(path, ["code", "i_src", "i_snk"])
+    table = read_table(path, ["code", "i_src", "i_snk"] + BIAS_LINES)
+
+    # Refuse a false operating point before judging the steps
+    extremes = check_rails({name: table[name] for name in BIAS_LINES}, supply_voltage())
+    for name, (low, high) in extremes.items():
+        progress(f"dnl: {name} from {low:.4f} to {high:.4f} V")
     print_figures(dnl_figures(table["code"], table["i_src"], table["i_snk"]))
 
 

@@ -108,11 +108,12 @@ class Dnl(unittest.TestCase):
 
 class Command(unittest.TestCase):
     def run_module(self, text):
-        code, stdout, _ = run_measure("measure.dnl", "dnl.dat", text)
+        code, stdout, _ = run_measure("measure.dnl", "dnl.dat", text, vdd="1.2")
         return code, stdout
 
-    def table(self, rows):
-        lines = [" v-sweep  code  i_src  i_snk"]
+    def table(self, rows, lines_v=(0.75, 0.23, 0.62)):
+        lines = [" v-sweep  code  i_src  i_snk  vsrc  vsnk  vpbf"]
+        rows = np.column_stack([rows, np.tile(lines_v, (len(rows), 1))])
         for row in rows:
             lines.append(" ".join(f"{value: .8e}" for value in row))
         return "\n".join(lines) + "\n"
@@ -133,6 +134,16 @@ class Command(unittest.TestCase):
         self.assertEqual(self.run_module(self.table(rows[1:])), (1, ""))
         text = self.table(rows).replace("i_snk", "i_sink")
         self.assertEqual(self.run_module(text), (1, ""))
+
+    def test_false_operating_point(self):
+        rows = np.column_stack([CODE, CODE, ideal(LSB_SRC), ideal(LSB_SNK)])
+        for lines_v in [(2.1e13, 0.23, 0.62), (0.75, -0.3, 0.62), (0.75, 0.23, 1.5)]:
+            say(f"bias lines at {lines_v} V with vdd at 1.2 V must fail")
+            with self.subTest(lines=lines_v):
+                self.assertEqual(self.run_module(self.table(rows, lines_v)), (1, ""))
+
+        say("bias lines inside the rails pass")
+        self.assertEqual(self.run_module(self.table(rows, (1.19, 0.01, 0.62)))[0], 0)
 
 
 if __name__ == "__main__":
