@@ -17,7 +17,14 @@ xrst dirb hib dir vdd vss sg13g2_nand2_1
 * opens at V_L and holds V_L across C_B, and a later change to range B moves little charge.
 xirng rangeb range vdd vss sg13g2_inv_1
 xreg rq rqb dir rangeb en vdd vss sg13g2_dfrbp_1
-xdrv range_q rqb vdd vss sg13g2_buf_2
+
+* Plate refresh in range A
+* The floating C_B plate leaks toward vss at 110 C, so the switch is also closed for a few
+* nanoseconds at each set edge, while the ramp stands at V_L, which puts the plate back at vss.
+xdly1 dird1 dir vdd vss sg13g2_dlygate4sd3_1
+xdly2 dird dird1 vdd vss sg13g2_dlygate4sd3_1
+xpul pulse dird dir vdd vss sg13g2_nor2b_1
+xdrv range_q rqb pulse vdd vss sg13g2_or2_2
 
 * Estimated wire loads
 cw1 hib vss 2f
@@ -26,4 +33,7 @@ cw3 dirb vss 3f
 cw4 dir vss 8f
 cw5 rangeb vss 2f
 cw6 range_q vss 5f
+cw7 dird1 vss 1f
+cw8 dird vss 1f
+cw9 pulse vss 2f
 .ends latch
