@@ -1,8 +1,11 @@
 Design
 ======
 
-crane-dither is built as the plan in the project's architecture describes, with the changes listed
-under `Changes from the plan`_. This page gives the circuit as it is drawn in ``cells/``.
+crane-dither is a relaxation oscillator whose ramp current is stepped by two 3-bit current-steering
+arrays. One timing capacitor is charged and discharged between two thresholds of an rppd ladder, and
+the comparators, an SR latch and a buffer turn the ramp into ``clk_out``. This page describes the
+circuit in ``cells/`` and the drawn timing core, and `Changes from the first floor plan`_ lists
+where the circuit departs from the block budgets it was started from.
 
 Signal path
 -----------
@@ -90,8 +93,8 @@ source array from 0 to 7 and back, then the sink array. In ngspice it runs throu
 Icarus Verilog, with adc and dac bridges at the corner's supply, and each output drives the arrays
 through a kit buffer (``sg13g2_buf_2``).
 
-Changes from the plan
----------------------
+Changes from the first floor plan
+--------------------------------
 - The range register (a kit ``sg13g2_dfrbp_1``) is reset by en low to range B, with the plate switch
   closed, instead of following the range pin while disabled. C_B is then discharged with the ramp
   and charged with it during the first half period, and it first opens at V_L. The first half period

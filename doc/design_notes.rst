@@ -103,3 +103,27 @@ configuration, schematic, with a 33-finger source diode). The source diode stays
 because with 33 the source step read 3% below the sink step and code +7 read 2.47% at ss_hot. With 32
 fingers deviation_b_up reads 2.77% at ff, 110 C and 1.32 V (ngspice on the deck of that scratch run,
 with method=trap, see the timestep note above).
+
+False operating point in the dnl bench
+--------------------------------------
+With 30 seeds at ff_cold, seed 30 read a DNL of 0.78 LSB, while the other 29 read at most 0.11 LSB.
+The DC solution had put ``vsrc``, the filtered gate line of the source units, at about 2e13 V, the
+rppd filter resistor warned that it was past its vmax, and the source array drew 93 uA at code 1.
+Nothing else in the log marked the solution as false. The dnl and ota benches now start ``vsrc``,
+``vsnk`` and ``xbias.pbf`` from a ``.nodeset`` near their diodes, write those lines beside their
+figures, and a post step fails the run when a line lies outside the rails. The same seed then reads
+0.90 V on ``vsrc``, and the worst of the 30 seeds at ff_cold reads 0.11 LSB (``signoff sim`` dnl,
+ff_cold, 30 samples, schematic).
+
+Leaking C_B plate in range A
+----------------------------
+In range A the lower plate of C_B floats, and at 110 C its junction and the off channel of the range
+switch pull it below vss. When range B is then chosen, the switch closes at V_L and the plate's
+charge lands on the ramp, so the first range-B period comes out short. The plate_leak bench draws an
+extra 150 nA from the plate for 5 us to reach that state within the run. Without a refresh the
+plate reached -45 mV and the first range-B period read 4.16% short (``signoff sim`` plate_leak,
+ss_hot, schematic). The latch now closes the range switch for a few nanoseconds at every set edge,
+from a pulse of two kit delay cells and a NOR gate, while the ramp stands at V_L, so the plate
+returns to vss once a period. The same case then reads 0.58%, and 0.63% at ff and 110 C. The
+refresh costs nothing that a row sees at tt, where fcenter_a reads 3.897 MHz against 3.892 MHz and
+fsupply_a 0.19% (``signoff sim`` freq_a and supply, tt, schematic).
