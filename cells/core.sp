@@ -70,14 +70,4 @@ xcb25 ramp cbp cap_cmim w=18.2u l=18.2u
 
 * Range switch, below 200 Ohm at ss_cold so that the crossings hardly move
 xmrng cbp range_q vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u
-
-* Estimated wire loads
-cw1 ramp vss 15f
-cw2 cbp vss 10f
-cw3 xd vss 2f
-cw4 xu vss 2f
-cw5 pg vss 3f
-cw6 nsh vss 5f
-cw7 dirb vss 3f
-cw8 cn vss 2f
 .ends core

@@ -7,7 +7,6 @@ xmu x vbias vdd vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * Minimum switches, at 45 nA they sit in weak inversion
 xmon nsh selb x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmoff vss sel x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-cw1 x vss 1f
 .ends steer_src_unit
 
 .subckt steer_src b0 b1 b2 vbias nsh vdd vss
@@ -25,9 +24,4 @@ xu2a vbias b2 b2b nsh vdd vss steer_src_unit
 xu2b vbias b2 b2b nsh vdd vss steer_src_unit
 xu2c vbias b2 b2b nsh vdd vss steer_src_unit
 xu2d vbias b2 b2b nsh vdd vss steer_src_unit
-
-* Estimated wire loads
-cw1 b0b vss 2f
-cw2 b1b vss 2f
-cw3 b2b vss 3f
 .ends steer_src
