@@ -68,6 +68,10 @@ xcb23 ramp cbp cap_cmim w=18.2u l=18.2u
 xcb24 ramp cbp cap_cmim w=18.2u l=18.2u
 xcb25 ramp cbp cap_cmim w=18.2u l=18.2u
 
+* Trim of C_B, two smaller units at the inner corners of the array
+xcbt0 ramp cbp cap_cmim w=14u l=14u
+xcbt1 ramp cbp cap_cmim w=14u l=14u
+
 * Range switch, below 200 Ohm at ss_cold so that the crossings hardly move
 xmrng cbp range_q vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u
 .ends core

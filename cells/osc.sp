@@ -34,4 +34,6 @@ cw7 nbias vss 5f
 cw8 vsrc vss 5f
 cw9 vsnk vss 5f
 cw11 vcas vss 5f
+* Ramp route from the drawn core to both comparator inputs, about 120 um of Metal3
+cw12 ramp vss 10f
 .ends osc

@@ -32,6 +32,7 @@ SIZES = {
     "cap_grid": 8,
     "ca_units": 8,
     "cb_units": 26,
+    "cb_trim": 14.0,
     # routing
     "bus_pitch": 0.9,
     "bus_width": 0.4,
@@ -306,8 +307,12 @@ def core():
     half = grid // 2
 
     # Capacitor array: dummy ring, C_A in the middle two rows, C_B around it
+    # The two inner corners hold the trimmed C_B units, or dummies when there is no trim.
+    trim = SIZES["cb_trim"]
+    corners = ((1, 1), (grid - 2, grid - 2))
+
     def role(row, column):
-        if row in (0, grid - 1) or column in (0, grid - 1) or (row, column) in ((1, 1), (grid - 2, grid - 2)):
+        if row in (0, grid - 1) or column in (0, grid - 1) or ((row, column) in corners and not trim):
             return "dummy"
         if row in (half - 1, half) and 2 <= column <= grid - 3:
             return "ca"
@@ -315,9 +320,14 @@ def core():
 
     roles = {(row, column): role(row, column) for row in range(grid) for column in range(grid)}
     assert sum(value == "ca" for value in roles.values()) == SIZES["ca_units"]
-    assert sum(value == "cb" for value in roles.values()) == SIZES["cb_units"]
+    assert sum(value == "cb" for value in roles.values()) == SIZES["cb_units"] + (2 if trim else 0)
     for (row, column), value in roles.items():
-        device(cell, "cmim", cap, column * pitch, row * pitch)
+        if trim and (row, column) in corners:
+            # Align the trimmed unit with the edges that its bridges reach
+            shift = unit - trim if (row, column) == corners[0] else 0.0
+            device(cell, "cmim", {"w": f"{trim}u", "l": f"{trim}u"}, column * pitch + shift, row * pitch + shift)
+        else:
+            device(cell, "cmim", cap, column * pitch, row * pitch)
 
     # Bridges between neighbouring plates, bottom plates on Metal5, top plates on TopMetal1
     channel = (unit + pitch) / 2
@@ -338,7 +348,9 @@ def core():
 
     ring = [(0, column) for column in range(grid)] + [(row, grid - 1) for row in range(1, grid)] + \
         [(grid - 1, column) for column in range(grid - 2, -1, -1)] + [(row, 0) for row in range(grid - 2, 0, -1)]
-    pairs = list(zip(ring, ring[1:] + ring[:1])) + [((0, 1), (1, 1)), ((grid - 2, grid - 2), (grid - 1, grid - 2))]
+    pairs = list(zip(ring, ring[1:] + ring[:1]))
+    if not trim:
+        pairs += [((0, 1), (1, 1)), ((grid - 2, grid - 2), (grid - 1, grid - 2))]
     for first, second in pairs:
         first, second = sorted((first, second))
         x, y = bridge("Metal5", first, second)
