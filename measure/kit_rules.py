@@ -48,6 +48,8 @@ class Violation:
 
     def describe(self):
         where = f"({self.box.left:.3f}, {self.box.bottom:.3f}; {self.box.right:.3f}, {self.box.top:.3f}) um"
+        if self.rule == "LU.b" and math.isinf(self.value):
+            return f"LU.b N+ area has no substrate tie at all, at {where}"
         if self.rule == "LU.b":
             return f"LU.b N+ area reaches {self.value:.3f} um from a tie, above {self.limit:g} um, at {where}"
         return f"{self.rule} space {self.value:.3f} um below {self.limit:g} um on {self.layer} at {where}"
