@@ -15,7 +15,6 @@ LAYERS = {
     "DigiSub": (60, 0), "Metal5": (67, 0), "TopMetal2": (134, 0),
 }
 
-LATCHUP_LAYERS = ["Activ", "pSD", "nSD.block", "NWell", "PWell.block", "DigiSub"]
 SPACING_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
 
 # Largest distance from N+ active outside a well to a substrate tie, in um
@@ -133,7 +132,9 @@ def point_distance(point, polygon):
     for edge in polygon.each_edge():
         dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
         length = dx * dx + dy * dy
-        along = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
+        along = 0.0
+        if length:
+            along = max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
         best = min(best, math.hypot(point.x - edge.p1.x - along * dx, point.y - edge.p1.y - along * dy))
     return best
 
@@ -194,7 +195,8 @@ def check_latchup(source, reach=LU_B_REACH):
 
 
 def wide_space_errors(metal, space, width, run):
-    """Return the edge pairs where a part of metal wider than width lies closer than space over a run above run (dbu)."""
+    """Return the edge pairs where a part of metal wider than width has a neighbour closer than space
+    over a run above run, all in dbu."""
     # Open by half the width, so only parts wider than width stay. An odd width keeps lines of exactly
     # that width too, which flags more rather than less.
     half = width // 2
@@ -208,7 +210,7 @@ def wide_space_errors(metal, space, width, run):
 
 
 def check_wide_spacing(source, tiers=WIDE_SPACING):
-    """Wide-line spacing: return the spaces beside wide lines on Metal1 to Metal5 and TopMetal2 below their tier."""
+    """Return the spaces beside wide lines on Metal1 to Metal5 and TopMetal2 that fall below their tier."""
     shapes = as_region_set(source)
     present = [name for name in SPACING_LAYERS if name in shapes.regions]
     if not present:
@@ -230,7 +232,7 @@ def check_wide_spacing(source, tiers=WIDE_SPACING):
         for pair in wide_space_errors(metal, dbu(space), dbu(width), dbu(run)).each():
             violations.append(Violation(rule, name, pair.bbox().to_dtype(shapes.dbu),
                                         pair.distance() * shapes.dbu, space))
-    checked = sum(shapes.regions[name].count() for name in present)
+    checked = sum(shapes.regions[name].merged().count() for name in present)
     return RuleResult("wide-line spacing", checked, "metal shapes on " + ", ".join(present), violations)
 
 
@@ -239,7 +241,9 @@ RULES = {"lu_b": check_latchup, "wide_spacing": check_wide_spacing}
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.kit_rules",
-                                     description="Check LU.b and wide-line spacing on GDS files.")
+                                     description="Check LU.b and wide-line spacing on GDS files.",
+                                     epilog="The exit status is 0 when every check passes, 1 on a violation "
+                                            "and 2 when a check cannot run.")
     parser.add_argument("gds", nargs="+", help="GDS files to check")
     parser.add_argument("--rule", action="append", choices=sorted(RULES),
                         help="check only this rule (repeatable, default every rule)")

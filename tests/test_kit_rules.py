@@ -143,7 +143,8 @@ class WideSpacing(Base):
         for run, count in ((0.8, 0), (1.0, 0), (1.2, 1)):
             say(f"Metal1 neighbour at 0.20 um over a {run:g} um run gives {count} violations")
             with self.subTest(run=run):
-                values, result = self.count([("Metal1", (0, 0, 1, 5)), ("Metal1", (1.2, 1, 1.4, 1 + run))], "M1.e")
+                shapes = [("Metal1", (0, 0, 1, 5)), ("Metal1", (1.2, 1, 1.4, 1 + run))]
+                values, result = self.count(shapes, "M1.e")
                 self.assertEqual(len(result.violations), count)
 
     def test_metal2_limit(self):
@@ -153,11 +154,12 @@ class WideSpacing(Base):
         self.assertAlmostEqual(values[0], 0.23, places=3)
 
     def test_metal3_wide_tier(self):
-        for width, space, run, count in ((12, 0.5, 12, 1), (12, 0.65, 12, 0), (12, 0.5, 8, 0), (9, 0.5, 12, 0)):
+        cases = ((12, 0.5, 12, 1), (12, 0.65, 12, 0), (12, 0.5, 8, 0), (9, 0.5, 12, 0))
+        for width, space, run, count in cases:
             say(f"Metal3 line {width} um wide, neighbour at {space} um over {run} um gives {count} at 0.6 um")
             with self.subTest(width=width, space=space, run=run):
-                values, result = self.count([("Metal3", (0, 0, width, 20)),
-                                             ("Metal3", (width + space, 2, width + space + 1, 2 + run))], "M3.f")
+                neighbour = ("Metal3", (width + space, 2, width + space + 1, 2 + run))
+                values, result = self.count([("Metal3", (0, 0, width, 20)), neighbour], "M3.f")
                 self.assertEqual(len(result.violations), count)
                 self.assertEqual(len(values), count)
                 if count:
@@ -165,7 +167,7 @@ class WideSpacing(Base):
 
     def test_top_metal2(self):
         for space, run, count in ((4.0, 55, 1), (5.5, 55, 0), (4.0, 40, 0)):
-            say(f"TopMetal2 neighbour at {space} um over {run} um beside a 6 um line gives {count} violations")
+            say(f"TopMetal2 neighbour at {space} um over {run} um beside a 6 um line gives {count}")
             with self.subTest(space=space, run=run):
                 values, result = self.count([("TopMetal2", (0, 0, 6, 60)),
                                              ("TopMetal2", (6 + space, 2, 9 + space, 2 + run))], "TM2.bR")
@@ -221,6 +223,13 @@ class CommandLine(Base):
                 code, output = run_cli(good_path, path)
                 self.assertEqual(code, 2, output)
                 self.assertIn("error:", output)
+
+    def test_one_rule(self):
+        say("a metal-only file passes when only the spacing rule is asked for")
+        path = write_gds(self.folder.name, "metal.gds", [("Metal1", (0, 0, 1, 5))])
+        code, output = run_cli("--rule", "wide_spacing", path)
+        self.assertEqual(code, 0, output)
+        self.assertNotIn("LU.b", output)
 
 
 if __name__ == "__main__":
