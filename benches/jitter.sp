@@ -26,9 +26,11 @@ xcore ramp dir nsh vcas range_q en vdd 0 core
 vsense ramp 0 dc 0.5 ac 1
 hsense iramp 0 vsense 1
 
-* Period error of the ramp time, dT_r/T_r = d(V_H - V_L)/dV - dI/I
-* The gains are set from the operating point before each run, so that correlated noise of the
-* shared gate line and the reference cancels inside the one output.
+* Relative error of the ramp time in the present state, dT/T = dW/W - dI/I
+* The gains are set from the operating point before each run, so that the noise of the shared gate
+* line and of the reference cancels inside the one output rather than adding in power. The core
+* carries one direction's current at a time, so each state has its own output, and measure/jitter.py
+* adds the two per noise generator, each weighted by its half's share of the period.
 ewin err mid vh vl 0
 eramp mid 0 iramp 0 0
 rerr err 0 1g
@@ -62,6 +64,10 @@ cw8 vsrc 0 5f
 cw9 vsnk 0 5f
 cw10 vcas 0 5f
 
+* Start the filtered gate lines near their true values, to avoid a false operating point
+.nodeset v(xbias.pbf)=0.61 v(vsrc)=0.75 v(vsnk)=0.23
+
+* The noise runs use the default sparse solver, because KLU breaks .noise
 .include $ROOT/benches/transient_options.sp
 
 .control
@@ -81,6 +87,14 @@ set icharge = "$&x"
 echo "jitter_window = $window"
 echo "jitter_icharge = $icharge"
 
+* Print the bias lines of the charge state, checked against the rails by the post step
+let x = v(xbias.pbf)
+echo "bias_pbf_charge_v = $&x"
+foreach line pbias ng nbias vcas vsrc vsnk nsh
+  let x = v($line)
+  echo bias_{$line}_charge_v = $&x
+end
+
 * Ramp capacitance from the admittance at 1 MHz, range A, then range B
 ac lin 1 1meg 1meg
 let x = abs(imag(i(vsense))) / (2 * pi * 1e6)
@@ -93,13 +107,19 @@ alter vrange dc = 0
 echo "jitter_c_a = $ca"
 echo "jitter_c_b = $cb"
 
-* Discharge current
+* Operating point in the discharge state
 alter vdir dc = 0
 op
 let x = i(vsense)
 set idischarge = "$&x"
-alter vdir dc = $vsup
 echo "jitter_idischarge = $idischarge"
+let x = v(xbias.pbf)
+echo "bias_pbf_discharge_v = $&x"
+foreach line pbias ng nbias vcas vsrc vsnk nsh
+  let x = v($line)
+  echo bias_{$line}_discharge_v = $&x
+end
+alter vdir dc = $vsup
 
 * Ramp time and band of each range
 * The period averages the ramp current and the window over the ramp time T_r, so its equivalent
@@ -120,49 +140,44 @@ echo "jitter_band_low = 1e4"
 echo "jitter_band_high_a = $ftop_a"
 echo "jitter_band_high_b = $ftop_b"
 
-* Window and ramp current noise in each state and range, alone and in the one output
+* Window alone, ramp current alone and the one output, in each state and range
+* Each run lists its noise generators, which the post step pairs across the two states.
 let x = 1 / $window
 set kwin = "$&x"
-foreach state 1 0
-  let x = $state * $vsup
+foreach direction 1 0
+  let x = $direction * $vsup
   alter vdir dc = $&x
+  set state = charge
   let x = -1 / $icharge
-  if $state = 0
+  if $direction = 0
+    set state = discharge
     let x = -1 / $idischarge
   end
   set kramp = "$&x"
-  foreach range 1 2
+  foreach rangeb 0 1
+    set range = a
     set ftop = "$ftop_a"
-    set tag = "charge_a"
-    set listing = "noise_devices_charge_a.txt"
-    if $range = 2
+    if $rangeb = 1
+      set range = b
       set ftop = "$ftop_b"
-      set tag = "charge_b"
-      set listing = "noise_devices_charge_b.txt"
-    end
-    if $state = 0
-      set tag = "discharge_a"
-      set listing = "noise_devices_discharge_a.txt"
-      if $range = 2
-        set tag = "discharge_b"
-        set listing = "noise_devices_discharge_b.txt"
-      end
     end
     alter @ewin[gain] = $kwin
     alter @eramp[gain] = 0
-    noise v(err) vsense dec 20 1e4 $ftop
+    noise v(err) vsense dec 20 1e4 $ftop 1
     let x = onoise_total
-    echo "jitter_win_$tag = $&x"
+    echo jitter_win_{$state}_{$range} = $&x
+    print all > noise_win_{$state}_{$range}.txt
     alter @ewin[gain] = 0
     alter @eramp[gain] = $kramp
-    noise v(err) vsense dec 20 1e4 $ftop
+    noise v(err) vsense dec 20 1e4 $ftop 1
     let x = onoise_total
-    echo "jitter_ramp_$tag = $&x"
+    echo jitter_ramp_{$state}_{$range} = $&x
+    print all > noise_ramp_{$state}_{$range}.txt
     alter @ewin[gain] = $kwin
     noise v(err) vsense dec 20 1e4 $ftop 1
     let x = onoise_total
-    echo "jitter_err_$tag = $&x"
-    print all > $listing
+    echo jitter_err_{$state}_{$range} = $&x
+    print all > noise_err_{$state}_{$range}.txt
   end
 end
 alter vdir dc = $vsup
