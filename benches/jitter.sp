@@ -142,6 +142,7 @@ echo "jitter_band_high_b = $ftop_b"
 
 * Window alone, ramp current alone and the one output, in each state and range
 * Each run lists its noise generators, which the post step pairs across the two states.
+* The ramp is held, so C_B carries no noise current and range B differs only in its band.
 let x = 1 / $window
 set kwin = "$&x"
 foreach direction 1 0

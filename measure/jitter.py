@@ -148,8 +148,8 @@ def combine_states(listings, weights, where):
     """Amplitude of each noise generator in the period, its half-period errors added in phase.
 
     A generator of the shared chain moves both half periods the same way, and one inside the core
-    reaches only its own half, so adding in phase is exact for the first and harmless for the
-    second.
+    reaches only its own half, so the halves are added in phase. Where a residue could change sign
+    between the halves, this reads high rather than low.
     """
     if sorted(listings) != sorted(weights):
         raise MeasureError(f"{where}: states {sorted(listings)} against weights {sorted(weights)}")
