@@ -121,7 +121,11 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand
 | `segment` | a DC sweep of one R_w segment at tt, ss_hot and ff_cold |
 | `ladder` | rewrites `cells/ladder.sp` from `scripts/ladder.py` |
 | `bench-NAME` | one bench at one corner, for example `make bench-delay CORNER=ss_cold` |
-| `signoff` | the whole `signoff run` |
+| `layout` | draws the timing core and both steering arrays into `build/layout/` |
+| `layout-plot` | rewrites `doc/layout_core.png` from the drawn core |
+| `kit-rules` | the own checks of LU.b and of the spacing beside wide lines on the drawn cells |
+| `crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI |
+| `signoff` | the whole `signoff run` of the models configuration |
 
 ## Files
 
@@ -130,11 +134,14 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand
 | `cells/` | one SPICE subcircuit a block, the oscillator (`osc.sp`) and the top level (`crane_dither.sp`) |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `tb/` | the controller's testbenches |
+| `layout/` | the klayout.db script that draws the timing core and both arrays, and its plot |
+| `scripts/` | set-up, the ladder netlist writer and the crossings configuration |
+| `make/` | the make targets of each part |
 | `benches/` | ngspice decks of the sign-off benches and the blocks' own runs |
 | `measure/` | the code that turns waveforms into figures |
 | `tests/` | unit tests of `measure/`, with their inputs in `tests/cases/` |
 | `faults/` | deliberate test bugs, as patches that `signoff run` applies to a copy |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the models configuration and one for each drawn cell), the locked limits and the pending list |
 | `doc/` | design, datasheet, design notes, review table and attempts |
 
 ## Notes
