@@ -2,6 +2,9 @@ Centre frequency and deviation, range B
 
 .include $ROOT/cells/osc.sp
 
+* Code changes, after start-up and then every 10 us
+.param tplus=13u tminus=23u
+
 * Supply and bench sources through real impedances
 vdd vdd 0 {vdd}
 vref vrs 0 0.3
@@ -11,30 +14,31 @@ ven ens 0 pwl(0 0 100n 0 101n {vdd})
 ren ens en 1k
 vrange rs 0 {vdd}
 rrange rs range 1k
-vhi his 0 {vdd}
-rhi his hi 1k
-vlo los 0 0
-rlo los lo 1k
 
-* Code 0, +7 and -7
-x0 vref en range lo lo lo lo lo lo clk0 vdd 0 osc
-xp vref en range hi hi hi lo lo lo clkp vdd 0 osc
-xm vref en range lo lo lo hi hi hi clkm vdd 0 osc
+* Code 0, then +7, then -7, with 1 ns edges
+vsrc srcs 0 pwl(0 0 {tplus} 0 {tplus + 1n} {vdd} {tminus} {vdd} {tminus + 1n} 0)
+vsnk snks 0 pwl(0 0 {tminus} 0 {tminus + 1n} {vdd})
+rsrc0 srcs src0 1k
+rsrc1 srcs src1 1k
+rsrc2 srcs src2 1k
+rsnk0 snks snk0 1k
+rsnk1 snks snk1 1k
+rsnk2 snks snk2 1k
 
-* Output loads, 50 fF plus the controller's clock input
-c0 clk0 0 55f
-cp clkp 0 55f
-cm clkm 0 55f
+x1 vref en range src0 src1 src2 snk0 snk1 snk2 clk vdd 0 osc
+
+* Output load, 50 fF plus the controller's clock input
+cclk clk 0 55f
 
 .include $ROOT/benches/transient_options.sp
-.save v(clk0) v(clkp) v(clkm)
+.save v(clk) v(srcs) v(snks)
 
 .control
-tran 1n 18u 0 0.5n
+tran 1n 33u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata freq.dat v(clk0) v(clkp) v(clkm)
+wrdata freq.dat v(clk) v(srcs) v(snks)
 .endc
 
 .end

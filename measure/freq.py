@@ -3,27 +3,51 @@
 from measure.waves import (MeasureError, crossings, print_figures, progress, read_table, run,
                            signoff_file, supply_voltage)
 
-SKIP_EDGES = 3
-MIN_PERIODS = 4
-COLUMNS = ["time", "clk0", "clkp", "clkm"]
+START_SKIP = 3
+CHANGE_SKIP = 2
+MEASURED = 4
+COLUMNS = ["time", "clk", "srcs", "snks"]
+
+# The source bits may fall a little after the sink bits rise, never later than this
+HANDOVER = 10e-9
 
 
-def frequency(t, v, vdd, name="clock"):
-    edges = crossings(t, v, vdd / 2, rising=True)
+def code_changes(t, srcs, snks, vdd):
+    src_rise = crossings(t, srcs, vdd / 2, rising=True)
+    src_fall = crossings(t, srcs, vdd / 2, rising=False)
+    snk_rise = crossings(t, snks, vdd / 2, rising=True)
+    snk_fall = crossings(t, snks, vdd / 2, rising=False)
 
-    # Drop start-up edges
-    kept = edges[SKIP_EDGES:]
-    periods = len(kept) - 1
-    if periods < MIN_PERIODS:
+    # Check the sequence 0, +7, -7
+    if len(src_rise) != 1 or len(src_fall) != 1 or len(snk_rise) != 1 or len(snk_fall) != 0:
         raise MeasureError(
-            f"{name}: {len(edges)} rising edges, need {SKIP_EDGES + MIN_PERIODS + 1}")
-    return periods / (kept[-1] - kept[0])
+            f"code drive: source bits rise {len(src_rise)} and fall {len(src_fall)} times, "
+            f"sink bits rise {len(snk_rise)} and fall {len(snk_fall)} times, "
+            "need once, once, once and never")
+    up, down = src_rise[0], snk_rise[0]
+    if not up < down or abs(src_fall[0] - down) > HANDOVER:
+        raise MeasureError(
+            f"code drive: +7 at {up!r} s, -7 at {down!r} s and source off at {src_fall[0]!r} s "
+            "are not in the order 0, +7, -7")
+    return up, down
 
 
-def deviation(t, clk0, clkp, clkm, vdd):
-    f0 = frequency(t, clk0, vdd, "clk0")
-    f_up = frequency(t, clkp, vdd, "clkp")
-    f_down = frequency(t, clkm, vdd, "clkm")
+def frequency(edges, start, end, skip, name):
+    # Count whole periods from the first edge after the change
+    kept = edges[(edges > start) & (edges < end)]
+    need = skip + MEASURED + 1
+    if len(kept) < need:
+        raise MeasureError(f"{name}: {len(kept)} rising edges, need {need}")
+    first, last = kept[skip], kept[skip + MEASURED]
+    return MEASURED / (last - first)
+
+
+def deviation(t, clk, srcs, snks, vdd):
+    up, down = code_changes(t, srcs, snks, vdd)
+    edges = crossings(t, clk, vdd / 2, rising=True)
+    f0 = frequency(edges, t[0], up, START_SKIP, "code 0")
+    f_up = frequency(edges, up, down, CHANGE_SKIP, "code +7")
+    f_down = frequency(edges, down, t[-1], CHANGE_SKIP, "code -7")
     return {
         "fcenter_mhz": f0 / 1e6,
         "f_up_mhz": f_up / 1e6,
@@ -38,7 +62,7 @@ def main():
     vdd = supply_voltage()
     progress(f"freq: reading {path}")
     table = read_table(path, COLUMNS)
-    print_figures(deviation(table["time"], table["clk0"], table["clkp"], table["clkm"], vdd))
+    print_figures(deviation(table["time"], table["clk"], table["srcs"], table["snks"], vdd))
 
 
 if __name__ == "__main__":

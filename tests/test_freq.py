@@ -8,19 +8,108 @@ import unittest
 
 import numpy as np
 
-from measure.freq import deviation, frequency
+from measure.freq import deviation
 from measure.waves import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.2
+UP = 5.2e-6
+DOWN = 7.8e-6
+STOP = 10.4e-6
 
 
 def say(message):
     print(f"  {message}", file=sys.stderr, flush=True)
 
 
-def square(t, frequency_hz, phase=0.0):
-    return VDD * np.clip(0.5 + 4 * np.sin(2 * np.pi * frequency_hz * t + phase), 0, 1)
+def clock(t, pieces, phase=0.3):
+    # Integrate a stepwise frequency, so that the phase runs on across each change
+    f = np.zeros_like(t)
+    for start, value in pieces:
+        f[t >= start] = value
+    cycles = np.concatenate([[0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    return VDD * np.clip(0.5 + 4 * np.sin(2 * np.pi * cycles + phase), 0, 1)
+
+
+def drive(t, start, end):
+    return VDD * np.clip((t - start) / 1e-9, 0, 1) * np.clip((end - t) / 1e-9 + 1, 0, 1)
+
+
+def bench(f0, f_up, f_down, t=None, up=UP, down=DOWN, extra=()):
+    if t is None:
+        t = np.arange(0, STOP, 0.1e-9)
+    pieces = [(0, 1e6), (2e-6, f0), (up, f_up), (down, f_down)] + list(extra)
+    pieces.sort()
+    return t, clock(t, pieces), drive(t, up, down), drive(t, down, 1)
+
+
+class Deviation(unittest.TestCase):
+    def check(self, figures, expected):
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[name] / value, 1, delta=1e-4, msg=name)
+
+    def test_known_frequencies(self):
+        say("4.0, 4.11 and 3.89 MHz give +2.75 % and +2.75 %")
+        figures = deviation(*bench(4.0e6, 4.11e6, 3.89e6), VDD)
+        self.check(figures, {"fcenter_mhz": 4.0, "f_up_mhz": 4.11, "f_down_mhz": 3.89,
+                             "dev_up_pct": 2.75, "dev_down_pct": 2.75})
+
+    def test_unequal_in_both_orders(self):
+        say("4.12 up and 3.9 down give 3.0 % and 2.5 %")
+        self.check(deviation(*bench(4.0e6, 4.12e6, 3.9e6), VDD),
+                   {"dev_up_pct": 3.0, "dev_down_pct": 2.5})
+        say("4.1 up and 3.88 down give 2.5 % and 3.0 %")
+        self.check(deviation(*bench(4.0e6, 4.1e6, 3.88e6), VDD),
+                   {"dev_up_pct": 2.5, "dev_down_pct": 3.0})
+
+    def test_swapped_codes(self):
+        say("a slower +7 and a faster -7 give two negative deviations")
+        self.check(deviation(*bench(4.0e6, 3.89e6, 4.11e6), VDD),
+                   {"dev_up_pct": -2.75, "dev_down_pct": -2.75})
+
+    def test_range_b(self):
+        say("1.0, 1.028 and 0.972 MHz over 33 us give 2.8 % and 2.8 %")
+        t = np.arange(0, 33e-6, 0.4e-9)
+        figures = deviation(*bench(1.0e6, 1.028e6, 0.972e6, t, 13e-6, 23e-6), VDD)
+        self.check(figures, {"fcenter_mhz": 1.0, "dev_up_pct": 2.8, "dev_down_pct": 2.8})
+
+    def test_settling_skipped(self):
+        say("two periods 10 % off after each change do not count")
+        pieces = [(UP, 4.5e6), (UP + 2 / 4.5e6, 4.11e6), (DOWN, 3.5e6), (DOWN + 2 / 3.5e6, 3.89e6)]
+        figures = deviation(*bench(4.0e6, 4.11e6, 3.89e6, extra=pieces), VDD)
+        self.check(figures, {"dev_up_pct": 2.75, "dev_down_pct": 2.75})
+
+        say("three periods 10 % off after the change to +7 do count")
+        pieces = [(UP, 4.5e6), (UP + 3.3 / 4.5e6, 4.11e6)]
+        figures = deviation(*bench(4.0e6, 4.11e6, 3.89e6, extra=pieces), VDD)
+        self.assertGreater(figures["dev_up_pct"], 3.0)
+
+    def test_start_up_skipped(self):
+        say("three slow periods after the first edge do not count")
+        pieces = [(2e-6, 3.0e6), (2e-6 + 3.2 / 3.0e6, 4.0e6)]
+        figures = deviation(*bench(4.0e6, 4.11e6, 3.89e6, extra=pieces), VDD)
+        self.check(figures, {"fcenter_mhz": 4.0, "dev_up_pct": 2.75})
+
+    def test_too_few_periods(self):
+        say("six rising edges after the change to +7 must fail")
+        with self.assertRaisesRegex(MeasureError, "code \\+7: 6 rising edges, need 7"):
+            deviation(*bench(4.0e6, 4.11e6, 3.89e6, up=DOWN - 1.5e-6), VDD)
+
+        say("a clock that stops must fail")
+        t, clk, srcs, snks = bench(4.0e6, 4.11e6, 3.89e6)
+        clk[t > DOWN + 0.6e-6] = 0
+        with self.assertRaisesRegex(MeasureError, "code -7"):
+            deviation(t, clk, srcs, snks, VDD)
+
+    def test_wrong_code_order(self):
+        say("-7 before +7 must fail")
+        t, clk, srcs, snks = bench(4.0e6, 4.11e6, 3.89e6)
+        with self.assertRaisesRegex(MeasureError, "code drive"):
+            deviation(t, clk, drive(t, DOWN, STOP + 1), drive(t, UP, DOWN), VDD)
+
+        say("source bits that never rise must fail")
+        with self.assertRaisesRegex(MeasureError, "code drive"):
+            deviation(t, clk, 0 * srcs, snks, VDD)
 
 
 def write_table(path, columns):
@@ -47,59 +136,12 @@ def run_module(folder, vdd="1.2"):
     return result.returncode, figures, result.stderr
 
 
-class Frequency(unittest.TestCase):
-    def setUp(self):
-        self.t = np.linspace(0, 5e-6, 50001)
-        self.clk0 = square(self.t, 4.0e6, 0.4)
-        self.clkp = square(self.t, 4.11e6, 1.1)
-        self.clkm = square(self.t, 3.89e6, 2.5)
-
-    def test_known_frequencies(self):
-        say("4.0, 4.11 and 3.89 MHz give +2.75 % and +2.75 %")
-        figures = deviation(self.t, self.clk0, self.clkp, self.clkm, VDD)
-        expected = {"fcenter_mhz": 4.0, "f_up_mhz": 4.11, "f_down_mhz": 3.89,
-                    "dev_up_pct": 2.75, "dev_down_pct": 2.75}
-        for name, value in expected.items():
-            self.assertAlmostEqual(figures[name] / value, 1, delta=1e-4, msg=name)
-
-    def test_unequal_deviations(self):
-        say("4.12 up and 3.9 down give +3.0 % and +2.5 %")
-        figures = deviation(self.t, self.clk0, square(self.t, 4.12e6), square(self.t, 3.9e6), VDD)
-        self.assertAlmostEqual(figures["dev_up_pct"], 3.0, delta=1e-4 * 3.0)
-        self.assertAlmostEqual(figures["dev_down_pct"], 2.5, delta=1e-4 * 2.5)
-
-    def test_swapped_outputs(self):
-        say("swapped clkp and clkm give two negative deviations")
-        figures = deviation(self.t, self.clk0, self.clkm, self.clkp, VDD)
-        self.assertAlmostEqual(figures["dev_up_pct"], -2.75, delta=1e-4 * 2.75)
-        self.assertAlmostEqual(figures["dev_down_pct"], -2.75, delta=1e-4 * 2.75)
-
-    def test_start_up_edges_dropped(self):
-        say("a slow start-up before the third edge does not count")
-        t = np.linspace(0, 5e-6, 50001)
-        slow = square(t, 1e6)
-        start = t < 2.2e-6
-        clock = np.where(start, slow, square(t - 2.2e-6, 4e6, np.pi / 2))
-        self.assertAlmostEqual(frequency(t, clock, VDD) / 4e6, 1, delta=1e-4)
-
-    def test_too_few_edges(self):
-        say("seven rising edges must fail")
-        t = np.linspace(0, 1.95e-6, 19501)
-        with self.assertRaisesRegex(MeasureError, "7 rising edges, need 8"):
-            frequency(t, square(t, 4e6, 0.4), VDD)
-
-        say("eight rising edges are enough")
-        t = np.linspace(0, 2.2e-6, 22001)
-        self.assertAlmostEqual(frequency(t, square(t, 4e6, 0.4), VDD) / 4e6, 1, delta=1e-4)
-
-
 class Command(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.path = os.path.join(self.folder.name, "freq.dat")
-        self.t = np.linspace(0, 3e-6, 6001)
-        self.columns = {"time": self.t, "v(clk0)": square(self.t, 4e6, 0.4),
-                        "v(clkp)": square(self.t, 4.1e6, 0.2), "v(clkm)": square(self.t, 3.9e6)}
+        t, clk, srcs, snks = bench(4.0e6, 4.1e6, 3.9e6, np.arange(0, STOP, 1e-9))
+        self.columns = {"time": t, "v(clk)": clk, "v(srcs)": srcs, "v(snks)": snks}
 
     def tearDown(self):
         self.folder.cleanup()
@@ -111,17 +153,17 @@ class Command(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertEqual(sorted(figures), ["dev_down_pct", "dev_up_pct", "f_down_mhz",
                                            "f_up_mhz", "fcenter_mhz"])
-        self.assertAlmostEqual(figures["dev_up_pct"], 2.5, delta=1e-3)
-        self.assertAlmostEqual(figures["dev_down_pct"], 2.5, delta=1e-3)
+        self.assertAlmostEqual(figures["dev_up_pct"], 2.5, delta=2e-3)
+        self.assertAlmostEqual(figures["dev_down_pct"], 2.5, delta=2e-3)
 
     def test_missing_column(self):
-        say("a file without clkm must fail")
-        del self.columns["v(clkm)"]
+        say("a file without snks must fail")
+        del self.columns["v(snks)"]
         write_table(self.path, self.columns)
         code, figures, error = run_module(self.folder.name)
         self.assertEqual(code, 1)
         self.assertEqual(figures, {})
-        self.assertIn("no column clkm", error)
+        self.assertIn("no column snks", error)
 
     def test_garbled_row(self):
         say("a garbled row must fail")
