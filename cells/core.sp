@@ -3,17 +3,18 @@
 .subckt core ramp dir nsh vcas range_q en vdd vss
 
 * Shared node diode, carries I_osc plus the source array minus the sink array
-* The diode and both copies are 8 um long, so that their drain voltages cost little accuracy
-xmsh nsh nsh vss vss sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+* The diode and both copies are 16 um long, for output resistance and for matching, because at
+* 16u/8u each copy read 0.6% sigma at ss_cold
+xmsh nsh nsh vss vss sg13_lv_nmos w=16u l=16u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 
 * Discharge sink, 1:1 copy of the shared node
-xmdn xd nsh vss vss sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmdn xd nsh vss vss sg13_lv_nmos w=16u l=16u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 * Steered to the ramp while discharging, to vdd while charging, so the sink never collapses
 xsnon ramp dirb xd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsnoff vdd dir xd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * Charge source, cascoded NMOS copy into a PMOS diode, long PMOS for output resistance over the supply
-xmcn cn nsh vss vss sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmcn cn nsh vss vss sg13_lv_nmos w=16u l=16u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 * Cascode, short and wide to leave headroom under pg at 1.08 V, so the copy's drain no longer follows the supply
 xmcc pg vcas cn vss sg13_lv_nmos w=16u l=1u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 * The diode is 30 um against the mirror's 32 um, which wins back the 7% that the copy loses at its lower drain voltage

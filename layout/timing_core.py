@@ -18,7 +18,7 @@ SIZES = {
     "unit_pitch": 3.2,
     "unit_order": ["dummy", "b1", "b2", "b2", "b0", "b2", "b2", "b1", "dummy"],
     # core mirrors, each listed once per device
-    "mirror_n": {"w": 16.0, "l": 8.0, "ng": 2},
+    "mirror_n": {"w": 16.0, "l": 16.0, "ng": 2},
     "cascode_n": {"w": 16.0, "l": 1.0, "ng": 2},
     "diode_p": {"w": 30.0, "l": 8.0, "ng": 4},
     "mirror_p": {"w": 32.0, "l": 8.0, "ng": 4},
