@@ -10,12 +10,13 @@ xmt tail nbias vss vss sg13_lv_nmos w=12.8u l=2u ng=2 as=3.84p ad=3.84p ps=26.8u
 xm1 o1a vth tail vss sg13_lv_nmos w=32u l=1u ng=4 as=9.6p ad=9.6p ps=66.4u pd=66.4u
 xm2 o1 inp tail vss sg13_lv_nmos w=32u l=1u ng=4 as=9.6p ad=9.6p ps=66.4u pd=66.4u
 
-* PMOS mirror load, 8 um2 and a third of the pair's gm/I, so that it adds under 0.4 mV
-xm3 o1a o1a vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
-xm4 o1 o1a vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+* PMOS mirror load at a third of the pair's gm/I, so that its offset reaches the input divided by 3
+* An 8u/1u load read 6.2 ns of delay, because its gates load the mirror node.
+xm3 o1a o1a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xm4 o1 o1a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * Second stage at the load's density and half its current, small to keep the o1 node fast
-xmo out o1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmo out o1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmos out nbias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=0.96p ad=0.96p ps=7u pd=7u
 
 * Estimated wire loads

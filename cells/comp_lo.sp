@@ -11,14 +11,15 @@ xmt tail pbias vdd vdd sg13_lv_pmos w=25.6u l=2u ng=4 as=7.68p ad=7.68p ps=53.6u
 xm1 o1a inp tail tail sg13_lv_pmos w=24u l=1u ng=4 as=7.2p ad=7.2p ps=50.4u pd=50.4u
 xm2 o1 vth tail tail sg13_lv_pmos w=24u l=1u ng=4 as=7.2p ad=7.2p ps=50.4u pd=50.4u
 
-* NMOS mirror load, 18 um2 because its offset reaches the input almost 1:1, and no narrower than
-* W/L = 2 so that its gate stays low enough for the pair at ss_cold
-xm3 o1a o1a vss vss sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xm4 o1 o1a vss vss sg13_lv_nmos w=6u l=3u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* NMOS mirror load, 8 um2 because its offset reaches the input at two thirds, and no narrower
+* than W/L = 2 so that its gate stays low enough for the pair at ss_cold
+* A 6u/3u load halved the offset it adds and read 9.9 ns of delay.
+xm3 o1a o1a vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xm4 o1 o1a vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* Second stage at the load's density and half its current, small to keep the o1 node fast
-xmo out o1 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmos out pbias vdd vdd sg13_lv_pmos w=6.4u l=2u ng=1 as=1.92p ad=1.92p ps=13.4u pd=13.4u
+* Second stage at the load's density and 16 uA, because at 8 uA its output pulled up too slowly
+xmo out o1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmos out pbias vdd vdd sg13_lv_pmos w=12.8u l=2u ng=2 as=3.84p ad=3.84p ps=26.8u pd=26.8u
 
 * Estimated wire loads
 cw1 tail vss 2f
