@@ -33,12 +33,14 @@ def code_changes(t, srcs, snks, vdd):
 
 
 def frequency(edges, start, end, skip, name):
-    # Count whole periods from the first edge after the change
+    # Count the last whole periods before the next change
+    # A change of code or the start-up moves the plate reference of C_B, which settles over a few
+    # periods, so the periods just after a change are never counted.
     kept = edges[(edges > start) & (edges < end)]
     need = skip + MEASURED + 1
     if len(kept) < need:
         raise MeasureError(f"{name}: {len(kept)} rising edges, need {need}")
-    first, last = kept[skip], kept[skip + MEASURED]
+    first, last = kept[-MEASURED - 1], kept[-1]
     return MEASURED / (last - first)
 
 

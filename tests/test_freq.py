@@ -79,14 +79,24 @@ class Deviation(unittest.TestCase):
         figures = deviation(*bench(4.0e6, 4.11e6, 3.89e6, extra=pieces), VDD)
         self.check(figures, {"dev_up_pct": 2.75, "dev_down_pct": 2.75})
 
-        say("three periods 10 % off after the change to +7 do count")
-        pieces = [(UP, 4.5e6), (UP + 3.3 / 4.5e6, 4.11e6)]
+        say("three periods 10 % off just before the change to -7 do count")
+        pieces = [(DOWN - 3.3 / 4.5e6, 4.5e6)]
         figures = deviation(*bench(4.0e6, 4.11e6, 3.89e6, extra=pieces), VDD)
         self.assertGreater(figures["dev_up_pct"], 3.0)
+
+        say("a code 0 that is 5 % fast in its last periods reads 5 % high")
+        pieces = [(UP - 4.5 / 4.2e6, 4.2e6)]
+        figures = deviation(*bench(4.0e6, 4.11e6, 3.89e6, extra=pieces), VDD)
+        self.check(figures, {"fcenter_mhz": 4.2})
 
     def test_start_up_skipped(self):
         say("three slow periods after the first edge do not count")
         pieces = [(2e-6, 3.0e6), (2e-6 + 3.2 / 3.0e6, 4.0e6)]
+        figures = deviation(*bench(4.0e6, 4.11e6, 3.89e6, extra=pieces), VDD)
+        self.check(figures, {"fcenter_mhz": 4.0, "dev_up_pct": 2.75})
+
+        say("a start-up that settles over six periods does not count")
+        pieces = [(2e-6, 3.0e6), (2e-6 + 3 / 3.0e6, 3.6e6), (2e-6 + 3 / 3.0e6 + 3 / 3.6e6, 4.0e6)]
         figures = deviation(*bench(4.0e6, 4.11e6, 3.89e6, extra=pieces), VDD)
         self.check(figures, {"fcenter_mhz": 4.0, "dev_up_pct": 2.75})
 
