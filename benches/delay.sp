@@ -5,7 +5,7 @@ Comparator, latch and buffer delay at three supplies
 xref vref en pbias ng ng vdd 0 ref
 xbias pbias vh nsh vsrc vsnk nbias vcas vdd 0 bias
 xlad vh vl 0 ladder
-xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=16u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 xchi ramp vh hi nbias vdd 0 comp_hi
 xclo ramp vl lo pbias vdd 0 comp_lo
 xlat hi lo en 0 dir range_q vdd 0 latch

@@ -11,7 +11,7 @@ xref vref en pbias ng ng vdd 0 ref
 xbias pbias vh nosc vsrc vsnk nbias vcas vdd 0 bias
 vmosc nosc nsh 0
 xlad vh vl 0 ladder
-xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=16u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 
 * Arrays, sensed on their way into the shared node
 vmsrc nsrc nsh 0

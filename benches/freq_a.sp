@@ -2,8 +2,8 @@ Centre frequency and deviation, range A
 
 .include $ROOT/cells/osc.sp
 
-* Code changes, after start-up and then every 2.6 us
-.param tplus=5.2u tminus=7.8u
+* Code changes, after start-up and its settling, then every 2.6 us
+.param tplus=7.8u tminus=10.4u
 
 * Supply and bench sources through real impedances
 vdd vdd 0 {vdd}
@@ -34,7 +34,7 @@ cclk clk 0 55f
 .save v(clk) v(srcs) v(snks)
 
 .control
-tran 1n 10.4u 0 0.5n
+tran 1n 13u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -15,7 +15,7 @@ vinj inj 0 dc 0 ac 1
 * Loads on pbias as in the oscillator
 xbias pbias vh nsh vsrc vsnk nbias vcas vdd 0 bias
 xlad vh vl 0 ladder
-xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=16u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmsh nsh nsh 0 0 sg13_lv_nmos w=16u l=8u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 xclo vl vl lo pbias vdd 0 comp_lo
 
 .nodeset v(vsrc)=0.7 v(vsnk)=0.3 v(xbias.pbf)=0.6

@@ -35,15 +35,15 @@ c3 clkhi 0 53f
 .save v(clk) v(clklo) v(clkhi) i(vdd)
 
 .control
-tran 1n 5u 0 0.5n
+tran 1n 8u 0 0.5n
 
-* Mean period over the eight clocks after 2.5 us, when the bias has settled
-meas tran t1 when v(clk)=0.6 rise=1 td=2.5u
-meas tran t2 when v(clk)=0.6 rise=9 td=2.5u
-meas tran l1 when v(clklo)=0.54 rise=1 td=2.5u
-meas tran l2 when v(clklo)=0.54 rise=9 td=2.5u
-meas tran h1 when v(clkhi)=0.66 rise=1 td=2.5u
-meas tran h2 when v(clkhi)=0.66 rise=9 td=2.5u
+* Mean period over the eight clocks after 5 us, when the bias and the C_B plate reference have settled
+meas tran t1 when v(clk)=0.6 rise=1 td=5u
+meas tran t2 when v(clk)=0.6 rise=9 td=5u
+meas tran l1 when v(clklo)=0.54 rise=1 td=5u
+meas tran l2 when v(clklo)=0.54 rise=9 td=5u
+meas tran h1 when v(clkhi)=0.66 rise=1 td=5u
+meas tran h2 when v(clkhi)=0.66 rise=9 td=5u
 let fnom = 8 / (t2 - t1)
 let flo = 8 / (l2 - l1)
 let fhi = 8 / (h2 - h1)

@@ -26,23 +26,23 @@ rh2 half 0 1meg
 * Mean frequency over eight clocks after 2.5 us at each temperature, kept as
 * variables because every run starts a new plot
 option temp=25
-tran 1n 5u 0 0.5n
-meas tran a1 when v(clk_out)=v(half) rise=1 td=2.5u
-meas tran a2 when v(clk_out)=v(half) rise=9 td=2.5u
+tran 1n 8u 0 0.5n
+meas tran a1 when v(clk_out)=v(half) rise=1 td=5u
+meas tran a2 when v(clk_out)=v(half) rise=9 td=5u
 let fnom = 8 / (a2 - a1)
 set fnom = "$&fnom"
 
 option temp=-20
-tran 1n 5u 0 0.5n
-meas tran c1 when v(clk_out)=v(half) rise=1 td=2.5u
-meas tran c2 when v(clk_out)=v(half) rise=9 td=2.5u
+tran 1n 8u 0 0.5n
+meas tran c1 when v(clk_out)=v(half) rise=1 td=5u
+meas tran c2 when v(clk_out)=v(half) rise=9 td=5u
 let fcold = 8 / (c2 - c1)
 set fcold = "$&fcold"
 
 option temp=110
-tran 1n 5u 0 0.5n
-meas tran h1 when v(clk_out)=v(half) rise=1 td=2.5u
-meas tran h2 when v(clk_out)=v(half) rise=9 td=2.5u
+tran 1n 8u 0 0.5n
+meas tran h1 when v(clk_out)=v(half) rise=1 td=5u
+meas tran h2 when v(clk_out)=v(half) rise=9 td=5u
 let fhot = 8 / (h2 - h1)
 set fhot = "$&fhot"
 

@@ -7,21 +7,21 @@ xrf pbias pbf vss rppd w=0.5u l=197u b=0
 xcf pbf vdd cap_cmim w=25.7u l=25.7u
 
 * Ladder and oscillator currents, 10 uA each
-* Both are the pbias diode's W/L at nine times its area, because their ratio sets the period and
-* 8u/2u copies read 0.8% sigma at ss_cold. The absolute current cancels in the period.
-xmlad ilad pbf vdd vdd sg13_lv_pmos w=24u l=6u ng=3 as=7.2p ad=7.2p ps=49.8u pd=49.8u
-xmosc ish pbf vdd vdd sg13_lv_pmos w=24u l=6u ng=3 as=7.2p ad=7.2p ps=49.8u pd=49.8u
+* Both are the pbias diode's W/L at four times its area, because their ratio sets the period and
+* 8u/2u copies read 0.8% sigma at ss_cold. Copies of nine times the area put 3.7 pF of gate on
+* the filtered line and delayed the start-up by 0.4 us.
+xmlad ilad pbf vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xmosc ish pbf vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u
 
 * NMOS bias for the comparator tails, 10 uA
 xmnbp nbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmnb nbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * Charge cascode gate, a replica of the cascode over a diode at a quarter of the shared node's
-* density, so that the copy's drain tracks nsh just below it and keeps headroom
-* The diode follows the shared node's 16 um length, which keeps that quarter.
+* current density, so that the copy's drain tracks nsh, 47 to 88 mV below it, and keeps headroom
 xmcf vcas pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmct vcas vcas vcm vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmcb vcm vcm vss vss sg13_lv_nmos w=8u l=16u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmcb vcm vcm vss vss sg13_lv_nmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * Source feed cascode gate, a replica of that cascode on unit-density fingers, so that the feed
 * copy's drain tracks vsnkd, 26 to 59 mV above it

@@ -7,9 +7,9 @@
 xmt tail pbias vdd vdd sg13_lv_pmos w=25.6u l=2u ng=4 as=7.68p ad=7.68p ps=53.6u pd=53.6u
 
 * PMOS pair with its well on the tail, so that inputs near 0.35 V leave the tail headroom at 1.08 V
-* 24 um2 each for 0.6 mV of offset sigma
-xm1 o1a inp tail tail sg13_lv_pmos w=24u l=1u ng=4 as=7.2p ad=7.2p ps=50.4u pd=50.4u
-xm2 o1 vth tail tail sg13_lv_pmos w=24u l=1u ng=4 as=7.2p ad=7.2p ps=50.4u pd=50.4u
+* 8 um2 each for about 1 mV of offset sigma, small because the inp gate loads the ramp
+xm1 o1a inp tail tail sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+xm2 o1 vth tail tail sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 
 * NMOS mirror load, 8 um2 because its offset reaches the input at two thirds, and no narrower
 * than W/L = 2 so that its gate stays low enough for the pair at ss_cold

@@ -18,7 +18,7 @@ SIZES = {
     "unit_pitch": 3.2,
     "unit_order": ["dummy", "b1", "b2", "b2", "b0", "b2", "b2", "b1", "dummy"],
     # core mirrors, each listed once per device
-    "mirror_n": {"w": 16.0, "l": 16.0, "ng": 2},
+    "mirror_n": {"w": 16.0, "l": 8.0, "ng": 2},
     "cascode_n": {"w": 16.0, "l": 1.0, "ng": 2},
     "diode_p": {"w": 30.0, "l": 8.0, "ng": 4},
     "mirror_p": {"w": 32.0, "l": 8.0, "ng": 4},
@@ -27,12 +27,12 @@ SIZES = {
     "hold": {"w": 1.0, "l": 0.13, "ng": 1},
     "range": {"w": 10.0, "l": 0.13, "ng": 4},
     # capacitor array
-    "cap_unit": 18.2,
+    "cap_unit": 17.0,
+    "cb_unit": 17.5,
     "cap_pitch": 23.0,
     "cap_grid": 8,
     "ca_units": 8,
-    "cb_units": 26,
-    "cb_trim": 14.0,
+    "cb_units": 28,
     # routing
     "bus_pitch": 0.9,
     "bus_width": 0.4,
@@ -307,12 +307,9 @@ def core():
     half = grid // 2
 
     # Capacitor array: dummy ring, C_A in the middle two rows, C_B around it
-    # The two inner corners hold the trimmed C_B units, or dummies when there is no trim.
-    trim = SIZES["cb_trim"]
-    corners = ((1, 1), (grid - 2, grid - 2))
-
+    # C_B's units are larger than C_A's, which sets the ratio of the two ranges.
     def role(row, column):
-        if row in (0, grid - 1) or column in (0, grid - 1) or ((row, column) in corners and not trim):
+        if row in (0, grid - 1) or column in (0, grid - 1):
             return "dummy"
         if row in (half - 1, half) and 2 <= column <= grid - 3:
             return "ca"
@@ -320,26 +317,26 @@ def core():
 
     roles = {(row, column): role(row, column) for row in range(grid) for column in range(grid)}
     assert sum(value == "ca" for value in roles.values()) == SIZES["ca_units"]
-    assert sum(value == "cb" for value in roles.values()) == SIZES["cb_units"] + (2 if trim else 0)
+    assert sum(value == "cb" for value in roles.values()) == SIZES["cb_units"]
     for (row, column), value in roles.items():
-        if trim and (row, column) in corners:
-            # Align the trimmed unit with the edges that its bridges reach
-            shift = unit - trim if (row, column) == corners[0] else 0.0
-            device(cell, "cmim", {"w": f"{trim}u", "l": f"{trim}u"}, column * pitch + shift, row * pitch + shift)
+        if value == "cb":
+            side = SIZES["cb_unit"]
+            device(cell, "cmim", {"w": f"{side}u", "l": f"{side}u"}, column * pitch, row * pitch)
         else:
             device(cell, "cmim", cap, column * pitch, row * pitch)
 
     # Bridges between neighbouring plates, bottom plates on Metal5, top plates on TopMetal1
-    channel = (unit + pitch) / 2
+    channel = (max(unit, SIZES["cb_unit"]) + pitch) / 2
     middle = unit / 2
 
     def bridge(layer, first, second, width=4.0):
         (row, column), (row2, column2) = first, second
+        # Reach 2 um into each plate, because the PCell insets TopMetal1 by up to 0.6 um
         if row == row2:
-            x1, x2 = column * pitch + unit - 0.5, column2 * pitch + 0.5
+            x1, x2 = column * pitch + unit - 2.0, column2 * pitch + 2.0
             box(cell, layer, x1, row * pitch + middle - width / 2, x2, row * pitch + middle + width / 2)
             return column * pitch + channel, row * pitch + middle
-        y1, y2 = row * pitch + unit - 0.5, row2 * pitch + 0.5
+        y1, y2 = row * pitch + unit - 2.0, row2 * pitch + 2.0
         box(cell, layer, column * pitch + middle - width / 2, y1, column * pitch + middle + width / 2, y2)
         return column * pitch + middle, row * pitch + channel
 
@@ -349,8 +346,6 @@ def core():
     ring = [(0, column) for column in range(grid)] + [(row, grid - 1) for row in range(1, grid)] + \
         [(grid - 1, column) for column in range(grid - 2, -1, -1)] + [(row, 0) for row in range(grid - 2, 0, -1)]
     pairs = list(zip(ring, ring[1:] + ring[:1]))
-    if not trim:
-        pairs += [((0, 1), (1, 1)), ((grid - 2, grid - 2), (grid - 1, grid - 2))]
     for first, second in pairs:
         first, second = sorted((first, second))
         x, y = bridge("Metal5", first, second)
