@@ -20,13 +20,6 @@ xm4 o1 o1a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmo out o1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmos out nbias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=0.96p ad=0.96p ps=7u pd=7u
 
-* Start-up default, out low
-* Until nbias is up the pair and both current sources are off, and out could float high and reset
-* the latch as soon as en rises. About 0.2 uA pulls o1 up and out down, a few tenths of a
-* millivolt at the input.
-xmwu o1 vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
-xmwd out vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
-
 * Estimated wire loads
 cw1 tail vss 2f
 cw2 o1 vss 2f

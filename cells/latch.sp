@@ -4,7 +4,12 @@
 .subckt latch hi lo en range dir range_q vdd vss
 
 * Trip inputs, active low into the NAND pair
-xihi hib hi vdd vss sg13g2_inv_1
+* comp_hi can sit high while its bias comes up after en, and a reset then would turn the ramp near
+* ground and let the range register take range A there. Its trip is therefore ignored until comp_hi
+* has once read the ramp below V_H after en, which a small NAND latch remembers.
+xrdy ready hi readyb vdd vss sg13g2_nand2_1
+xrdyb readyb en ready vdd vss sg13g2_nand2_1
+xihi hib hi ready vdd vss sg13g2_nand2_1
 xilo lob lo vdd vss sg13g2_inv_1
 
 * SR latch
@@ -36,4 +41,6 @@ cw6 range_q vss 5f
 cw7 dird1 vss 1f
 cw8 dird vss 1f
 cw9 pulse vss 2f
+cw10 ready vss 2f
+cw11 readyb vss 1f
 .ends latch

@@ -16,7 +16,9 @@ ladder (I_lad) and into the shared node (I_osc), so that the noise of the two is
 makes ``nbias`` for the comparator tails, the two unit bias lines of the arrays and two cascode
 gate lines. Each cascode gate comes from a replica stack fed by a small copy of ``pbias``, a diode
 matched to the cascode over a diode of the density of the device below it, so that the cascoded
-drain tracks its reference node over temperature instead of a fixed voltage.
+drain tracks its reference node over temperature instead of a fixed voltage. The two copies on the
+filtered line, I_lad and I_osc, are 16 um by 4 um, four times the area of the ``pbias`` diode at its
+W/L, because their ratio sets the period.
 
 The shared node ``nsh`` is an NMOS diode (16 um by 8 um) in the core. The discharge sink is a copy of
 it, and the charge source is a second copy, cascoded from ``vcas``, into a PMOS diode (30 um by 8 um)
@@ -26,12 +28,17 @@ cascode keeps 0.127 V at ss_cold and 1.08 V, 20 mV above its saturation voltage.
 feeds of both replica stacks carry 1.1 to 1.35 times their nominal share of ``pbias``, which moves
 these offsets by a few millivolts and no row. The PMOS diode is narrower than the mirror to make up for the lower
 drain voltage of the cascoded copy. Each is steered either to the ramp or to a dump, so the mirrors never
-collapse. C_A is 8 cap_cmim units of 0.5 pF and C_B is 26 units on the ramp, with C_B's lower plate
-switched to vss by a 10 um NMOS.
+collapse. C_A is 8 cap_cmim units of 17 um (about 0.44 pF each) and C_B is 28 units of 17.5 um on
+the ramp, with C_B's lower plate switched to vss by a 10 um NMOS. In range A the latch closes that
+switch for a short pulse at every set edge, while the ramp stands near V_L, so that the floating
+plate cannot leak away from vss over a long range-A run.
 
 The ladder holds R_bot (35 kOhm, V_L near 0.35 V) and R_w, 48 rppd segments of 0.99 um by 0.5 um
-(about 31 kOhm), with 2 pF on each tap. comp_hi (NMOS input) and comp_lo (PMOS input) are two-stage
-comparators of 24 uA each. The latch is a NAND pair of kit cells. Its output ``dir`` is high while
+(about 31 kOhm), with 2 pF on each tap. comp_hi (NMOS input, pair 12 um by 1 um) and comp_lo (PMOS
+input, pair 8 um by 1 um, NMOS load 4 um by 2 um) are two-stage comparators with 32 uA tails, sized
+so that their offsets take about a third of the centre-frequency budget that mismatch leaves. The
+input gates load the ramp, which the size of C_A allows for. comp_hi also holds its output low
+until its bias is up, so that it cannot reset the latch when en rises. The latch is a NAND pair of kit cells. Its output ``dir`` is high while
 the ramp charges, and the buffer makes ``clk_out`` from it.
 
 Dither arrays
@@ -86,6 +93,26 @@ segment``) holds 10 mV across segments of 0.5 to 4 um and a plain 60 um resistor
 The segmented R_w spans a ratio of 1.16 between ss_hot and ff_cold, against 1.25 for the plain
 resistor.
 
+Timing core layout
+------------------
+``layout/timing_core.py`` draws the core and both steering arrays with klayout.db, from a size table
+at its top, and ``make layout`` writes their GDS files under ``build/layout/``. The capacitor
+units form one 8 by 8 array on a 23 um pitch. The two middle rows hold C_A's 8 units in their middle
+columns, C_B's 28 units fill the rest of the inner 6 by 6 square, and a ring of 28 dummy units,
+both plates at vss, closes the array. Top plates (the ramp) are joined on TopMetal1 and bottom plates
+on Metal5, and no lower metal runs under a plate, so each C_B plate sees only its own Metal5 to
+substrate capacitance. The ramp leaves the array down the middle channel on TopMetal1 to the
+switches below it. Each steering array is one row of its 7 units in the order 1, 2, 2, 0, 2, 2, 1 of
+their bit groups, with a dummy at each end.
+
+.. image:: layout_core.png
+   :width: 60%
+
+The signoff configurations ``core``, ``steer_src`` and ``steer_snk`` check DRC with the kit's deck,
+LVS and extraction of each drawn cell, and ``make kit-rules`` measures LU.b and the spacing beside
+wide lines on all three with the project's own script. Every bench of the models configuration
+simulates the three extracted netlists.
+
 Controller
 ----------
 The controller (``rtl/ctrl.sv``) counts 4 or 32 clocks per step and walks the 28-step triangle, the
@@ -99,7 +126,15 @@ Changes from the first floor plan
   closed, instead of following the range pin while disabled. C_B is then discharged with the ramp
   and charged with it during the first half period, and it first opens at V_L. The first half period
   after en is a range-B one, and a later change of range moves little charge.
-- The period contains four comparator delays, not two, so C_B is sized for (C_A + C_B)/C_A near 4.2.
+- The period contains four comparator delays, not two, and the comparator gates load the ramp in
+  both ranges, so the drawn core's ramp ratio is near 4.45 instead of 4.2. C_A's units are 17 um
+  and C_B's 17.5 um, sized from the extracted ramp of both ranges rather than from the schematic.
+- In range A the range switch is also closed for a short pulse at every set edge, which holds the
+  floating C_B plate at vss against its leakage at 110 C. Each pulse moves charge between the plate
+  and the ramp until the plate's reference settles, so after en and after a change to range A the
+  frequency settles over a few microseconds.
+- The comparators are larger than the first budget (32 uA tails, pairs of 12 and 8 um²), because
+  their offsets set most of the centre-frequency spread under mismatch.
 - Only the charge copy and the source feed copy are cascoded, each from its own replica gate line. The shared node
   diode, its copies and the charge mirror are 8 um long instead, and the units are 16 um long. The
   discharge copy is not cascoded, because at V_L (0.35 V) a cascode would keep less than 0.1 V.

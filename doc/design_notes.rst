@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure found while designing, with its cause and its fix. Figures come from
-schematic runs of ``signoff sim`` at the corner named.
+Each entry is a failure found while designing, with its cause and its fix. Figures come from runs
+of ``signoff sim`` at the corner named, on the schematic unless the entry names the extracted core
+(core, steer_src and steer_snk from their layouts, every other cell from its schematic).
 
 Shared node left open
 ---------------------
@@ -127,3 +128,49 @@ from a pulse of two kit delay cells and a NOR gate, while the ramp stands at V_L
 returns to vss once a period. The same case then reads 0.58%, and 0.63% at ff and 110 C. The
 refresh costs nothing that a row sees at tt, where fcenter_a reads 3.897 MHz against 3.892 MHz and
 fsupply_a 0.19% (``signoff sim`` freq_a and supply, tt, schematic).
+
+Range A slowed by the extracted core
+------------------------------------
+The first extraction of the drawn core read 4.24 pF on the ramp in range A against 4.02 pF on the
+schematic at tt (core_ramp in signoff/core.toml), and range A fell from 3.897 to 3.736 MHz at tt and
+to 3.140 MHz at ss_cold, below its limit (``signoff sim`` freq_a, extracted core). The C_B plates put
+124 fF to substrate in series with C_B, and the TopMetal1 joins of the top plates another 81 fF to
+vss. Range B moved by less than 1%. The larger comparator pairs then added their gates to the ramp.
+C_A's units were shrunk from 18.2 to 17 um and C_B's 28 units set to 17.5 um from the extracted
+ramp of both ranges, and range A now reads 3.294 MHz at ss_hot and 4.658 MHz at ff_cold, range B
+0.820 MHz at ss_cold and 1.167 MHz at ff_cold (``signoff sim`` freq_a and freq_b, extracted core).
+
+Larger C_B units missed their top plates
+----------------------------------------
+With C_B's units at 17.4 um, DRC reported 28 TopMetal1 spacing errors and LVS found most top plates
+apart from the ramp. The kit's cmim cell insets its TopMetal1 by 0.31 um at 17 um but by 0.51 um at
+17.4 um, and the joins reached only 0.5 um into each plate. The joins now reach 2 um into every
+plate, and the core is DRC and LVS clean at every unit size tried.
+
+Comparators sized for offset
+----------------------------
+The first matching sizes (pairs of 32 and 24 um², 16 um shared node mirrors, I_lad and I_osc copies
+of nine times the diode's area) cut the ramp-time sigma at ss_cold from 3.87% to 0.70% (match, 30
+seeds), but range A fell to 3.341 MHz at tt, and at the cold corners the frequency crept up by
+about 30% over 5 us after en. Three causes were found. The wide comp_hi pair resolved inputs near
+ground, and with its bias still off its output sat high, so it reset the latch as en rose, the ramp
+turned at a few millivolts and the range register took range A there. The plate refresh then
+needed some twenty periods to bring the C_B plate from that reference to the settled one. The
+gates of the larger copies put 3.7 pF on the filtered gate line and 7.7 pF on ``nsh``, which
+delayed the first ramp, and a register that waited for a second set edge read 5.19 us of start-up at
+ss_hot. The pairs are now 12 and 8 um², comp_hi holds its output low with about 0.2 uA until its
+bias is up, the copies are 16 um by 4 um and the mirrors are 8 um long again. Start-up reads 2.40 to
+3.55 us (``signoff sim`` startup, extracted core).
+
+Settling of the plate reference
+-------------------------------
+Each refresh pulse in range A pulls the C_B plate to vss, so a plate that was left at another
+voltage pulls the ramp by about three quarters of the difference, and the reference settles over a
+few periods. After en and after every change to range A the plate starts from the reference of the
+range-B set edge, where the ramp overshoots V_L less, and range A then reads about 1.3% fast for the
+first period, settling within about 3 us at ss_hot. The freq_a bench first measured code 0 over
+the periods right after start-up and read the deviation up at ss_hot as 2.06% against 2.94% down.
+freq_a now holds code 0 for 7.8 us and every measurement takes the last four periods before the next
+change. The same case reads 2.40% and 2.56% (``signoff sim`` freq_a, ss_hot, extracted core), and
+the supply and tempco benches measure after 5 us.
+

@@ -3,7 +3,7 @@ Design review
 
 This table follows every finding of the plan's review (DR1 to DR13), of the second review of the
 plan (R2-1 to R2-4) and of the three reviews of the changed plan (R3-1 to R3-4, R4-1 to R4-3 and
-R5-1) through the design. A
+R5-1) through the design, and the findings of the review of the first release (FR1 to FR7). A
 bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
 
 .. list-table::
@@ -86,7 +86,8 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - The comparator error enters the period through both crossings of comp_hi, so the plan's
        budget counts it too lightly
      - yes
-     - measure/jitter.py weighs it as sqrt(4·v_hi² + 2·v_lo²)/slope
+     - measure/jitter.py weighs the comparators as sqrt(4·v_hi² + 2·v_lo²)/(2·ΔV), times the
+       ramp's share of the period
      - tests/test_jitter.py, jitter at tt
    * - R2-2
      - Emission cannot reach 8 dB at the slow corners at 2.5% deviation
@@ -96,9 +97,9 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
    * - R2-3
      - The period holds four comparator delays, not two
      - yes
-     - C_B sized with four delays; the jitter estimate's period leaves the delays out, which
-       overstates every term a little. The model is not built yet, and its period must hold four
-       delays (signoff/pending, model rows)
+     - C_B sized with four delays, and the jitter estimate's period holds the four delays of the
+       delay run (FR2). The model is not built yet, and its period must hold four delays
+       (signoff/pending, model rows)
      - freq_a, freq_b; delay (``make bench-delay``, outside CI)
    * - R2-4
      - The centre-frequency rows can pass on the schematic while the drawn core misses
@@ -127,8 +128,8 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - In range A the floating C_B plate leaks to about -80 mV at 110 C, so the first range-B
        period after a change is about 6% short at ss_hot
      - no
-     - Not fixed yet. A periodic refresh of the plate while range A runs would hold it at vss
-     - nothing yet; listed in signoff/pending (plate_leakage)
+     - The plate is refreshed at every set edge in range A (FR3)
+     - plate_leak at ss_hot and ff_cold, 110 C, with the own row plate_leak_first_b
    * - R4-1
      - The single cascode gate rises with temperature while the cascode's gate voltage falls, so the
        charge current gains 4% on the discharge current at 110 C and range B reads 1.203 MHz at ff,
@@ -158,6 +159,68 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - no
      - Comment and design page rewritten with the measured ranges
      - nothing runs on it
+   * - FR1
+     - A DC solution can be false without any error. With 30 seeds at ff_cold, dnl seed 30 solved
+       ``vsrc`` to 2.1e13 V and read 0.78 LSB
+     - yes
+     - dnl, ota, jitter and match start their filtered gate lines from a ``.nodeset`` near their
+       diodes, print the lines beside their figures and fail a run in which one lies outside the
+       rails (measure/rails.py). segment drives lone resistors from sources and has no bias line
+     - dnl at every corner with 30 seeds, ota, jitter at tt, match; tests/test_rails.py,
+       tests/test_bias_check.py, tests/test_dnl.py, tests/test_jitter.py
+   * - FR2
+     - The jitter estimate counts the common noise of the shared gate line twice, because it adds
+       the ramp and window terms of two separate chains in power, and its period leaves out the
+       four delays
+     - yes
+     - One chain and, for each ramp direction, one ``.noise`` output dW/W - dI/I that is the period's
+       first-order error, weighted by the half period's share. The comparators are added in power
+       and the period holds the four delays. The bench prints each term, the band and the largest
+       devices
+     - jitter at tt; tests/test_jitter.py (equal correlated parts that cancel, parts that add,
+       unequal parts in both orders)
+   * - FR3
+     - In range A the floating C_B plate leaks below vss at 110 C, and the first range-B period
+       after a long range-A run comes out about 6% short at ss_hot
+     - yes
+     - The latch closes the range switch for a few nanoseconds at every set edge, when the ramp
+       stands at V_L, so the plate returns to vss once a period
+     - plate_leak at ss_hot and ff_cold, at 110 C, with the own row plate_leak_first_b (at most 2%)
+   * - FR4
+     - The Metal5 plates of C_B put about 120 fF to substrate in series with C_B, nearly all of it on
+       the ramp in range A, so the extracted range A falls below the schematic one
+     - yes
+     - The core is drawn with no lower metal under the plates and extracted. The extracted ramp
+       reads 4.24 pF in range A against 4.02 pF on the schematic at tt (core_ramp), and R_w and the C_B trim are sized from the extracted runs of both ranges.
+       The ramp route outside the core is estimated at 10 fF in ``osc``
+     - core_ramp in signoff/core.toml (ramp_ratio), freq_a and freq_b on the extracted core
+   * - FR5
+     - Mismatch spreads fcenter_a by about 3% sigma at ss_cold (8 seeds of freq_a read 3.088 to
+       3.379 MHz), mostly from the comparator offsets, while the corners leave only 2% of the window.
+       The freq benches built one oscillator per code, so a seed's codes were three different parts
+     - yes
+     - comp_hi's pair is 12 um by 1 um and comp_lo's 8 um by 1 um with a 4 um by 2 um load, both with
+       32 uA tails, and the I_lad and I_osc copies 16 um by 4 um. The ramp-time sigma fell from 3.87%
+       to about 1.15% (match, 30 seeds). C_A and C_B were resized for the comparators' gate load on
+       the ramp, and the freq benches step one oscillator through the codes
+     - match at every corner with 30 seeds (own rows match_offset_hi, match_offset_lo and
+       match_period at each corner); ``make mismatch`` (freq_a, 8 seeds, ss_hot and ff_cold, outside
+       CI)
+   * - FR6
+     - A planted fault in the schematic of a drawn cell changes no bench, because every bench
+       simulates the extracted layout, so the faults check fails
+     - yes
+     - The schematic fault of steer_src is removed. The layout fault drops a unit from the unit
+       order of the layout script, and the circuit fault doubles the sink unit feed in ``bias``,
+       which stays schematic
+     - faults in signoff/steer_src.toml (lvs) and signoff/crane_dither.toml (dnl, unit_share_snk)
+   * - FR7
+     - doc/design.rst opened by pointing to a plan outside the project, and the README and this
+       table gave dnl_direction at every corner while it ran at tt only
+     - no
+     - design.rst opens on the circuit. dnl and dnl_direction now run with 30 seeds at every corner,
+       and the README gives their figures from that run
+     - dnl at every corner
 
 The first review of the changed plan also worked through start-up at ss_cold (3.47 us), the C_B ratio
 (4·f_B/f_A of 1.006 at ss_hot and 1.000 at ss_cold), the correlation from the shared gate line

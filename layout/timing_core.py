@@ -27,7 +27,7 @@ SIZES = {
     "hold": {"w": 1.0, "l": 0.13, "ng": 1},
     "range": {"w": 10.0, "l": 0.13, "ng": 4},
     # capacitor array
-    "cap_unit": 17.0,
+    "cap_unit": 17.1,
     "cb_unit": 17.5,
     "cap_pitch": 23.0,
     "cap_grid": 8,
