@@ -37,8 +37,8 @@ The ladder holds R_bot (35 kOhm, V_L near 0.35 V) and R_w, 48 rppd segments of 0
 (about 31 kOhm), with 2 pF on each tap. comp_hi (NMOS input, pair 12 um by 1 um) and comp_lo (PMOS
 input, pair 8 um by 1 um, NMOS load 4 um by 2 um) are two-stage comparators with 32 uA tails, sized
 so that their offsets take about a third of the centre-frequency budget that mismatch leaves. The
-input gates load the ramp, which the size of C_A allows for. comp_hi also holds its output low
-until its bias is up, so that it cannot reset the latch when en rises. The latch is a NAND pair of kit cells. Its output ``dir`` is high while
+input gates load the ramp, which the size of C_A allows for. Because comp_hi can sit high while its
+bias comes up, the latch ignores it until it has once read the ramp below V_H after en. The latch is a NAND pair of kit cells. Its output ``dir`` is high while
 the ramp charges, and the buffer makes ``clk_out`` from it.
 
 Dither arrays

@@ -158,9 +158,13 @@ turned at a few millivolts and the range register took range A there. The plate 
 needed some twenty periods to bring the C_B plate from that reference to the settled one. The
 gates of the larger copies put 3.7 pF on the filtered gate line and 7.7 pF on ``nsh``, which
 delayed the first ramp, and a register that waited for a second set edge read 5.19 us of start-up at
-ss_hot. The pairs are now 12 and 8 um², comp_hi holds its output low with about 0.2 uA until its
-bias is up, the copies are 16 um by 4 um and the mirrors are 8 um long again. Start-up reads 2.40 to
-3.55 us (``signoff sim`` startup, extracted core).
+ss_hot. The pairs are now 12 and 8 um², the copies are 16 um by 4 um and the mirrors are 8 um long
+again. A weak pull-up on comp_hi's first-stage output and a weak pull-down on its output kept it
+low until its bias was up, but at 0.15 um by 20 um they stopped plate_leak at ff and 110 C with a
+timestep failure at 1.9 us, and at 0.3 um by 10 um they put 5 mV of systematic offset on comp_hi
+(match, 30 seeds). The latch now ignores comp_hi until comp_hi has once read the ramp below V_H after
+en, from a NAND latch of two kit gates, and comp_hi has no extra devices. Start-up reads 2.38 to
+3.53 us (``signoff sim`` startup, extracted core).
 
 Settling of the plate reference
 -------------------------------
