@@ -55,3 +55,12 @@ and window terms alone come to 0.064%, above the limit, and the comparators cann
 further without a buffer between the ramp and their gates. The bench adds the ramp and window terms
 in quadrature, although the filter resistor and the reference feed both through the shared gate
 line. How much of that noise cancels in the period was not computed.
+
+The estimate has since been repaired. It now takes the ramp and window terms from one chain and one
+``.noise`` output per ramp direction, so the common noise of the shared gate line cancels, and its
+period holds the four delays. On the first-release circuit with the extracted core it read 0.105%
+in range A and 0.105% in range B, with the ramp and window together at 0.037% and the comparators at
+0.098%. The comparators were then resized for matching (pairs of 12 and 8 um², 32 uA tails, see the
+design notes), which is not an attempt on these rows, and the estimate reads 0.066% and 0.064%, with
+the comparators at 0.057% and 0.061% (``signoff sim`` jitter, tt, extracted core, estimate). The rows
+stay unmet with these figures.
