@@ -1,0 +1,129 @@
+Crossings
+=========
+
+The CI corners hold process, passives, supply and temperature together (tt, ss_hot, ff_cold and
+ss_cold). The crossings below combine them in the other ways that the specification's ranges
+allow: slow and cold at high supply, fast and hot at both supplies, and each transistor corner
+against the opposite passive corner at both temperature ends and 1.08 V. They are run once, outside
+CI, by ``make crossings``, which runs the shortest bench of each block (ota for the reference,
+dnl without mismatch for the arrays and their bias, startup, freq_a and freq_b for the comparators,
+latch, core and ladder) through ``scripts/crossings.toml``. Every figure below comes from that run
+of the circuit at commit 5144abd, with the timing core and both arrays extracted from their layouts
+and every other cell from its schematic. Mismatch is not simulated.
+
+.. list-table::
+   :header-rows: 1
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ff_hot_high
+     - ss_bcs_cold
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - ff_wcs_hot
+   * - Conditions
+     - ss, wcs passives, -20 C, 1.32 V
+     - ff, bcs passives, 110 C, 1.08 V
+     - ff, bcs passives, 110 C, 1.32 V
+     - ss, bcs passives, -20 C, 1.08 V
+     - ss, bcs passives, 110 C, 1.08 V
+     - ff, wcs passives, -20 C, 1.08 V
+     - ff, wcs passives, 110 C, 1.08 V
+   * - fcenter_a (MHz)
+     - 3.361
+     - 4.570
+     - 4.599
+     - 4.529
+     - 4.501
+     - 3.370
+     - 3.337
+   * - dev A up (%)
+     - 2.51
+     - 2.52
+     - 2.57
+     - 2.47
+     - 2.42
+     - 3.14
+     - 2.55
+   * - dev A down (%)
+     - 2.59
+     - 2.57
+     - 2.60
+     - 2.50
+     - 2.46
+     - 2.23
+     - 2.67
+   * - fcenter_b (MHz)
+     - 0.826
+     - 1.176
+     - 1.167
+     - 1.157
+     - 1.168
+     - 0.838
+     - 0.832
+   * - dev B up (%)
+     - 2.64
+     - 2.64
+     - 2.70
+     - 2.60
+     - 2.56
+     - 2.79
+     - 2.69
+   * - dev B down (%)
+     - 2.62
+     - 2.66
+     - 2.70
+     - 2.60
+     - 2.58
+     - 2.77
+     - 2.71
+   * - OTA phase margin (deg)
+     - 75.6
+     - 72.9
+     - 71.6
+     - 73.3
+     - 75.3
+     - 75.3
+     - 76.2
+   * - start-up (us)
+     - 3.40
+     - 2.50
+     - 2.44
+     - 2.55
+     - 2.59
+     - 1.35
+     - 3.44
+   * - source unit (%)
+     - 0.404
+     - 0.429
+     - 0.431
+     - 0.401
+     - 0.402
+     - 0.429
+     - 0.433
+   * - sink unit (%)
+     - 0.400
+     - 0.429
+     - 0.429
+     - 0.400
+     - 0.405
+     - 0.424
+     - 0.433
+
+Every crossing meets its rows except one. At ff with wcs passives, -20 C and 1.08 V, the deviation
+of range A reads 3.14% up and 2.23% down, against 2.0 to 3.0%. There comp_hi trips once, about
+0.1 us after en, before the ladder is up, so the range register takes range A with the ramp a few
+millivolts above ground. The refresh of the C_B plate then moves the plate's reference towards the
+settled one by only part of the difference each period, and code 0 is still about 3% slow at the
+end of its 7.8 us, which the deviation of code +7 and -7 is measured against. The start-up time of
+1.35 us at that crossing comes from the same early trip. The case stands in signoff/pending
+(crossing_ff_wcs_cold). Range B, which has no floating plate, is not affected there.
+
+The freq_b run at ff, 110 C and 1.32 V that had stopped with a timestep failure on the first-release
+circuit runs through (ff_hot_high), and range B reads 1.176 MHz at ff, 110 C and 1.08 V.
+
+Mismatch against the centre frequency
+-------------------------------------
+``make mismatch`` runs freq_a with 8 fixed seeds at ss_hot and ff_cold, the two corners nearest the
+limits of fcenter_a. At commit 5144abd (extracted core) fcenter_a read 3.236 to 4.726 MHz over the
+16 seeds, inside 3.2 to 4.8 MHz, and the deviation 2.34 to 2.74% up and 2.49 to 2.72% down.
