@@ -6,7 +6,9 @@
 * Tail, 32 uA from the 10 uA pbias diode, twice the old current to keep t_d with the larger pair
 xmt tail pbias vdd vdd sg13_lv_pmos w=25.6u l=2u ng=4 as=7.68p ad=7.68p ps=53.6u pd=53.6u
 
-* PMOS pair with its well on the tail, so that inputs near 0.35 V leave the tail headroom at 1.08 V
+* PMOS pair with its well on the tail
+* At 1.08 V and the slow corners the tail leaves saturation with the inputs near V_L, which holds
+* the delay near 6 ns.
 * 8 um2 each for about 1 mV of offset sigma, small because the inp gate loads the ramp
 xm1 o1a inp tail tail sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 xm2 o1 vth tail tail sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u

@@ -28,7 +28,7 @@ cascode keeps 0.127 V at ss_cold and 1.08 V, 20 mV above its saturation voltage.
 feeds of both replica stacks carry 1.1 to 1.35 times their nominal share of ``pbias``, which moves
 these offsets by a few millivolts and no row. The PMOS diode is narrower than the mirror to make up for the lower
 drain voltage of the cascoded copy. Each is steered either to the ramp or to a dump, so the mirrors never
-collapse. C_A is 8 cap_cmim units of 17 um (about 0.44 pF each) and C_B is 28 units of 17.5 um on
+collapse. C_A is 8 cap_cmim units of 17.1 um (about 0.44 pF each) and C_B is 28 units of 17.5 um on
 the ramp, with C_B's lower plate switched to vss by a 10 um NMOS. In range A the latch closes that
 switch for a short pulse at every set edge, while the ramp stands near V_L, so that the floating
 plate cannot leak away from vss over a long range-A run.
@@ -127,7 +127,7 @@ Changes from the first floor plan
   and charged with it during the first half period, and it first opens at V_L. The first half period
   after en is a range-B one, and a later change of range moves little charge.
 - The period contains four comparator delays, not two, and the comparator gates load the ramp in
-  both ranges, so the drawn core's ramp ratio is near 4.45 instead of 4.2. C_A's units are 17 um
+  both ranges, so the drawn core's ramp ratio is near 4.45 instead of 4.2. C_A's units are 17.1 um
   and C_B's 17.5 um, sized from the extracted ramp of both ranges rather than from the schematic.
 - In range A the range switch is also closed for a short pulse at every set edge, which holds the
   floating C_B plate at vss against its leakage at 110 C. Each pulse moves charge between the plate

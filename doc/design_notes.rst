@@ -136,9 +136,9 @@ schematic at tt (core_ramp in signoff/core.toml), and range A fell from 3.897 to
 to 3.140 MHz at ss_cold, below its limit (``signoff sim`` freq_a, extracted core). The C_B plates put
 124 fF to substrate in series with C_B, and the TopMetal1 joins of the top plates another 81 fF to
 vss. Range B moved by less than 1%. The larger comparator pairs then added their gates to the ramp.
-C_A's units were shrunk from 18.2 to 17 um and C_B's 28 units set to 17.5 um from the extracted
-ramp of both ranges, and range A now reads 3.294 MHz at ss_hot and 4.658 MHz at ff_cold, range B
-0.820 MHz at ss_cold and 1.167 MHz at ff_cold (``signoff sim`` freq_a and freq_b, extracted core).
+C_A's units were shrunk from 18.2 to 17.1 um and C_B's 28 units set to 17.5 um from the extracted
+ramp of both ranges, and range A now reads 3.294 MHz at ss_hot and 4.668 MHz at ff_cold, range B
+0.822 MHz at ss_cold and 1.173 MHz at ff_cold (``signoff sim`` freq_a and freq_b, extracted core).
 
 Larger C_B units missed their top plates
 ----------------------------------------

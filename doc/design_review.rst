@@ -3,7 +3,8 @@ Design review
 
 This table follows every finding of the plan's review (DR1 to DR13), of the second review of the
 plan (R2-1 to R2-4) and of the three reviews of the changed plan (R3-1 to R3-4, R4-1 to R4-3 and
-R5-1) through the design, and the findings of the review of the first release (FR1 to FR7). A
+R5-1) through the design, the findings of the review of the first release (FR1 to FR7) and those of the review of the changed
+plan of this release (R6-1 to R6-6). A
 bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
 
 .. list-table::
@@ -221,6 +222,50 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - design.rst opens on the circuit. dnl and dnl_direction now run with 30 seeds at every corner,
        and the README gives their figures from that run
      - dnl at every corner
+   * - R6-1
+     - comp_lo's 32 uA tail leaves saturation with its inputs near V_L at 1.08 V (Vsd 0.129 V against
+       a Vdsat of 0.206 V at ss_cold), and its delay reads 6.1 to 6.6 ns against the 4 ns budget at tt
+     - yes
+     - Not fixed in this release. The delay is part of every centring run, and the deviation and
+       supply rows still hold. A tail from its own lower-density diode, or a pair of higher W/L, would
+       restore the margin
+     - delay (``make bench-delay``, outside CI), supply at tt, freq_a and freq_b
+   * - R6-2
+     - The first range-B period after a change from range A reads 1.8 to 1.9% long at 110 C, close
+       to the 2% of plate_leak_first_b, because the first range-B charge starts from range A's deeper
+       undershoot of V_L. Leakage adds only about 0.01%
+     - yes
+     - Not fixed in this release. Ending the refresh pulse when comp_lo releases would release the
+       plate at the same ramp level in both ranges
+     - plate_leak at ss_hot and ff_cold, range_step
+   * - R6-3
+     - After en and after a change to range A the plate reference settles by about 0.78 a period,
+       so range-A periods read up to 1.2% off for about 13 periods, and range_step_settle scores only
+       the first three
+     - no
+     - freq_a holds code 0 for 7.8 us and measures the last four periods before each change, supply
+       and tempco measure after 5 us. The crossing at ff with wcs passives and -20 C, where comp_hi
+       trips before the ladder is up, still misses (signoff/pending)
+     - freq_a, supply, tempco, ``make crossings``
+   * - R6-4
+     - comp_hi's delay moves by 0.37 ns per crossing over 1.08 to 1.32 V at tt, against a budget of
+       0.25 ns
+     - no
+     - Not fixed. fsupply_a reads 0.50% against 1%, so the mirrors fit in the rest
+     - supply at tt
+   * - R6-5
+     - With en low the start-up guard follows comp_hi instead of clearing, so after a short en-low
+       pulse it can already be open when en rises
+     - no
+     - Not fixed. No case was found in which the oscillator sticks, because V_H rises about eight
+       times faster than the first range-B ramp. Clearing the guard with en low (a NAND2B of hi and
+       en) would close it
+     - startup at every corner (one en rise only)
+   * - R6-6
+     - design.rst gave C_A's unit as 17 um while the netlist and the layout hold 17.1 um
+     - no
+     - design.rst corrected
+     - LVS of signoff/core.toml compares every capacitor's size
 
 The first review of the changed plan also worked through start-up at ss_cold (3.47 us), the C_B ratio
 (4·f_B/f_A of 1.006 at ss_hot and 1.000 at ss_cold), the correlation from the shared gate line
@@ -241,3 +286,13 @@ their start-up (``vcasq`` within 10 mV 0.47 us after en at ss_hot, and the fourt
 of 30 mismatch seeds, and at least 164 mV on the source feed cascode), the mismatch of the narrow
 feeds (sigma 1.2 to 1.8%), the noise of ``vcas`` and the added supply current (below 1 uA). It did
 not run freq_b, start-up at tt and ff_cold, or mismatch at tt and ff_cold.
+
+The review of the changed plan of this release also found no fault in the refresh pulse against the
+switch's on-resistance (a 0.9 to 1.07 ns pulse against at most 0.29 ns of R_on·C_B, which clears 94
+to 98% of a plate error), in range_q's edges in both directions, in the kT/C noise of the refresh
+(about 0.005% of the period), in the headroom of comp_lo's pair and load and of comp_hi at ss_cold,
+in start-up (3.52 us at ss_cold) and in the supply current (about 155 to 170 uA at tt). Its figures
+come from its own signoff runs of startup, range_step and plate_leak and from cell-level schematic
+runs with ideal bias, and are not repeated in CI. comp_hi's pair at ss_hot is marginal (Vds 0.164 V
+against a Vdsat of 0.176 V with V_H at 0.66 V).
+
