@@ -87,6 +87,11 @@ outside CI, in freq_b at ff, 110 C and 1.32 V, at 11.51 us and with the same nod
 through with method=trap and with gear at the default reltol, and the two read the centre frequency
 within 0.06% of each other. A rerun inside the deck does not help, because ``signoff`` rightly takes
 the first failed analysis as the run's result. The cause inside the device models was not found.
+In this release the failure came back in CI, in startup and tempco at tt, both at 2.634 us, where
+the first refresh pulses of range A switch C_B onto the ramp (``signoff run``, extracted core). The
+same deck ran through with gmin at 1e-12, with reltol at 1e-3 and with a truncation error factor
+(trtol) of 1 instead of 7. The transient benches now use trtol of 1, which only tightens the step
+control, and startup at tt then reads 2.918 us against 2.915 us with reltol at 1e-3.
 
 Cascode gate fixed against temperature
 --------------------------------------
