@@ -13,9 +13,13 @@ one, so the period is
     T = 2·C·R_w·(I_lad / I_osc) + 4·t_d
 
 where R_w is the ladder resistance between the taps and t_d the delay from a threshold crossing to
-the turn of the ramp. R_ref cancels, so only R_w and C set the centre frequency. The design is
-described in [doc/design.rst](doc/design.rst) and its figures in
-[doc/datasheet.rst](doc/datasheet.rst).
+the turn of the ramp. R_ref cancels, so only R_w and C set the centre frequency. The timing core (C_A, C_B, the
+charge and discharge switches with their mirror outputs and the range switch) and both steering
+arrays are drawn in common centroid by one klayout.db script, and every bench simulates their
+extracted layouts. The design is described in [doc/design.rst](doc/design.rst), its figures in
+[doc/datasheet.rst](doc/datasheet.rst), the crossings of the corners in
+[doc/crossings.rst](doc/crossings.rst) and the review findings in
+[doc/design_review.rst](doc/design_review.rst).
 
 ## Block diagram
 
@@ -125,6 +129,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand
 | `layout-plot` | rewrites `doc/layout_core.png` from the drawn core |
 | `kit-rules` | the own checks of LU.b and of the spacing beside wide lines on the drawn cells |
 | `crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI |
+| `mismatch` | freq_a with 8 fixed seeds at ss_hot and ff_cold, outside CI |
 | `signoff` | the whole `signoff run` of the models configuration |
 
 ## Files
