@@ -61,6 +61,7 @@ The estimate has since been repaired. It now takes the ramp and window terms fro
 period holds the four delays. On the first-release circuit with the extracted core it read 0.105%
 in range A and 0.105% in range B, with the ramp and window together at 0.037% and the comparators at
 0.098%. The comparators were then resized for matching (pairs of 12 and 8 um², 32 uA tails, see the
-design notes), which is not an attempt on these rows, and the estimate reads 0.066% and 0.064%, with
-the comparators at 0.057% and 0.061% (``signoff sim`` jitter, tt, extracted core, estimate). The rows
-stay unmet with these figures.
+design notes), which is not an attempt on these rows, and the estimate reads 0.067% and 0.065%, with
+the comparators at 0.058% and 0.062% and the ramp and window together at 0.034% and 0.019%
+(``signoff run`` of commit 16e9a4f, jitter, tt, extracted core, estimate). The rows stay unmet with
+these figures.

@@ -52,43 +52,63 @@ extracted layouts. The design is described in [doc/design.rst](doc/design.rst), 
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in the `signoff run
-signoff/crane_dither.toml` of the circuit at commit b4ff439 (later commits change comments and
-documents only). The bench named is a bench of that run, and the corners are tt (1.2 V, 25 C),
-ss_hot, ff_cold and ss_cold. Where a row holds at every corner, the range over the four corners is
-given.
+Every figure below comes from the `signoff run` of the circuit at commit 16e9a4f (later commits
+change comments and documents only), with the timing core, steer_src and steer_snk simulated from
+their extracted layouts and every other cell from its schematic with estimated wire loads. The
+bench named is a bench of that run. The corners are tt (1.2 V, 25 C), ss_hot, ff_cold and ss_cold,
+and where a row holds at every corner, the range over the four corners is given.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| profile_typical, steps right | at least 28 | 28 of 28, 180 clock edges seen by both controller and clk_out | tt | profile |
+| profile_typical, steps right | at least 28 | 28 of 28 | tt | profile |
 | profile_corners | at least 28 | 28 at every corner | all | profile |
-| fcenter_a | 3.2 to 4.8 MHz | 3.262 (ss_cold) to 4.679 (ff_cold), 3.892 at tt | all | freq_a |
-| fcenter_b | 0.8 to 1.2 MHz | 0.816 (ss_cold) to 1.173 (ff_cold), 0.976 at tt | all | freq_b |
-| deviation_a_up, deviation_a_down | 2.0 to 3.0% | 2.55 to 2.78%, 2.66 and 2.66% at tt | all | freq_a |
-| deviation_b_up, deviation_b_down | 2.0 to 3.0% | 2.67 to 2.88%, 2.77 and 2.75% at tt | all | freq_b |
-| dnl | at most 0.5 LSB | 0.098 LSB, worst of 30 mismatch samples | tt | dnl |
+| fcenter_a | 3.2 to 4.8 MHz | 3.293 (ss_hot) to 4.667 (ff_cold), 3.911 at tt | all | freq_a |
+| fcenter_b | 0.8 to 1.2 MHz | 0.822 (ss_cold) to 1.173 (ff_cold), 0.982 at tt | all | freq_b |
+| deviation_a_up, deviation_a_down | 2.0 to 3.0% | 2.42 to 2.68%, 2.56 and 2.59% at tt | all | freq_a |
+| deviation_b_up, deviation_b_down | 2.0 to 3.0% | 2.59 to 2.79%, 2.67 and 2.67% at tt | all | freq_b |
+| dnl | at most 0.5 LSB | 0.243 LSB (ss_cold), worst of 30 mismatch samples at each corner | all | dnl |
 | dnl_direction | 0 | 0 in every sample | all | dnl |
-| jitter_a (estimate) | at most 0.06% | **0.118%, missed** | tt | jitter |
-| jitter_b (estimate) | at most 0.06% | **0.114%, missed** | tt | jitter |
-| fsupply_a | at most 1.0% | 0.20% | tt | supply |
-| idd_a | at most 200 uA | 113.5 uA | tt | supply |
-| fdrift_temp (stretch) | at most 3.0% | 0.62% | tt | tempco |
-| ota_phase_margin | at least 60 deg | 70.9 (ff_cold) to 77.6 deg | all | ota |
-| startup | at most 5 us | 2.29 to 3.46 us (ss_hot) | all | startup |
-| range_step_settle (own row) | at most 5% | 0.86 to 1.03% (ss_hot) | all | range_step |
+| jitter_a (estimate) | at most 0.06% | **0.067%, missed** | tt | jitter |
+| jitter_b (estimate) | at most 0.06% | **0.065%, missed** | tt | jitter |
+| fsupply_a | at most 1.0% | 0.56% | tt | supply |
+| idd_a | at most 200 uA | 151.5 uA | tt | supply |
+| fdrift_temp (stretch) | at most 3.0% | 0.83% | tt | tempco |
+| ota_phase_margin | at least 60 deg | 71.1 (ff_cold) to 77.8 deg | all | ota |
+| startup | at most 5 us | 2.39 to 3.55 us (ss_hot) | all | startup |
+| range_step_settle (own row) | at most 5% | 1.38 to 1.90% (ff_cold) | all | range_step |
+| plate_leak_first_b (own row) | at most 2% | 1.81 (ss_hot) and 1.91% (ff_cold), at 110 C | ss_hot, ff_cold | plate_leak |
+| unit_share_src, unit_share_snk (own rows) | 0.25 to 0.55% | 0.399 to 0.429% | all | dnl |
+| match_offset_hi, match_offset_lo (own rows) | -6.2 to 6.2 mV | -5.35 to 2.03 mV and -4.77 to 5.77 mV, 30 samples | all | match |
+| match_period at each corner (own rows) | nominal ±2.5% | within 2.35% of each corner's nominal, 30 samples | all | match |
 | ctrl_bench, ctrl_reset | 0 | 0 and 0 | tt | ctrl (Icarus Verilog) |
 | emi_reduction, model_agreement_a and _b | | not measured, the model is not built | | |
 | flow rows of the controller | | not measured, the controller has not been through the flow | | |
 
 The run ends with SIGNOFF OPEN. The jitter rows are missed after three attempts (see
 [doc/attempts.rst](doc/attempts.rst)), and they, the rows of the parts not yet built and the
-project's own open items stand in [signoff/pending](signoff/pending). The two faults of the
-configuration (a source unit of the wrong weight, and a controller that turns at code 6) are caught.
+project's own open items stand in [signoff/pending](signoff/pending). The three faults of the
+configuration are caught: a unit missing from the unit order of the layout script (dnl reads 0.96 to
+1.22 LSB), a sink unit feed of twice its width in the bias cell (unit_share_snk reads 0.74 to 0.76%)
+and a controller that turns at code 6 (ctrl_bench).
+
+The drawn cells have their own configurations, each of kind analog with one row on that cell alone,
+and each ended with SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched and the
+extracted netlist simulated.
+
+| Configuration | Row | Figure |
+|---|---|---|
+| signoff/core.toml | ramp_ratio, ramp capacitance of range B over range A (4.3 to 4.5) | 4.38 to 4.43 |
+| signoff/steer_src.toml | src_steps_wrong (0) | 0, and the layout fault is refused by LVS |
+| signoff/steer_snk.toml | snk_steps_wrong (0) | 0 |
+
+![Drawn timing core, C_A in the middle two rows, C_B around it and a ring of dummies](doc/layout_core.png)
+
+The plot is made by `layout/plot_layout.py` from the drawn core (`make layout-plot`).
 
 ![Mean frequency of each step of one profile at tt](doc/profile_tt.png)
 
-The plot is made by `measure/plot_profile.py` from the step table of the profile bench at tt
-(`make profile-plot PROFILE_CSV=...`).
+The profile plot is made by `measure/plot_profile.py` from the step table of the profile bench at tt
+of the same CI run (`make profile-plot PROFILE_CSV=...`).
 
 ## Getting started
 
@@ -106,8 +126,10 @@ Run the tests of the measurement code:
 
     bash scripts/setup.sh && make test
 
-The whole sign-off is `make signoff`, and `.ci/run` runs set-up, the tests, `signoff run` and
-prints `signoff/pending`. On a clean clone with an empty HOME, `.ci/run` took 683 s on 8 cores.
+The whole sign-off of the models configuration is `make signoff`. `.ci/run` runs set-up, draws the
+layout, runs the own kit-rule checks and the tests, runs `signoff run` on every configuration in
+`signoff/` and prints `signoff/pending`. On a clean clone of commit 16e9a4f with an empty HOME,
+`.ci/run` took 1283 s on 8 cores.
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand in
 `signoff/pending`, the run ends with SIGNOFF OPEN.
