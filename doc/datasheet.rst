@@ -81,10 +81,11 @@ comparator delays t_d do not scale with the current.
 Electrical characteristics
 --------------------------
 
-All figures come from the schematic with estimated wire loads, in the ``signoff run`` of the circuit
-at commit b4ff439 (later commits change comments and documents only). The typical column is tt
-(1.2 V, 25 C). The lowest and highest columns are over tt, ss_hot, ff_cold and ss_cold where the
-bench runs at every corner, and are empty where the specification asks for tt only.
+All figures come from the ``signoff run`` of the circuit at commit 16e9a4f (later commits change
+comments and documents only), with the timing core and both steering arrays simulated from their
+extracted layouts and every other cell from its schematic with estimated wire loads. The typical
+column is tt (1.2 V, 25 C). The lowest and highest columns are over tt, ss_hot, ff_cold and ss_cold
+where the bench runs at every corner, and are empty where the specification asks for tt only.
 
 .. list-table::
    :header-rows: 1
@@ -97,101 +98,109 @@ bench runs at every corner, and are empty where the specification asks for tt on
      - Bench
    * - Centre frequency, range A, code 0
      - 3.2 to 4.8 MHz
-     - 3.892
-     - 3.262 (ss_cold)
-     - 4.679 (ff_cold)
+     - 3.911
+     - 3.293 (ss_hot)
+     - 4.667 (ff_cold)
      - freq_a
    * - Centre frequency, range B, code 0
      - 0.8 to 1.2 MHz
-     - 0.976
-     - 0.816 (ss_cold)
+     - 0.982
+     - 0.822 (ss_cold)
      - 1.173 (ff_cold)
      - freq_b
    * - Deviation at code +7, range A
      - 2.0 to 3.0%
-     - 2.66
-     - 2.55 (ss_hot)
-     - 2.78 (ff_cold)
+     - 2.56
+     - 2.42 (ss_hot)
+     - 2.68 (ff_cold)
      - freq_a
    * - Deviation at code -7, range A
      - 2.0 to 3.0%
-     - 2.66
-     - 2.58 (ss_hot)
-     - 2.75 (ff_cold)
+     - 2.59
+     - 2.57 (ss_hot)
+     - 2.67 (ff_cold)
      - freq_a
    * - Deviation at code +7, range B
      - 2.0 to 3.0%
-     - 2.77
-     - 2.67 (ss_hot)
-     - 2.88 (ff_cold)
+     - 2.67
+     - 2.59 (ss_hot)
+     - 2.79 (ff_cold)
      - freq_b
    * - Deviation at code -7, range B
      - 2.0 to 3.0%
-     - 2.75
-     - 2.69 (ss_hot)
-     - 2.85 (ff_cold)
+     - 2.67
+     - 2.61 (ss_hot)
+     - 2.76 (ff_cold)
      - freq_b
    * - Step DNL, worst of 14 steps, 30 mismatch samples
      - at most 0.5 LSB
-     - 0.098
      - 
-     - 
+     - 0.015 (ss_hot)
+     - 0.243 (ss_cold)
      - dnl
    * - Period jitter, range A, 1 sigma (estimate)
      - at most 0.06%
-     - 0.118 (missed)
+     - 0.067 (missed)
      - 
      - 
      - jitter
    * - Period jitter, range B, 1 sigma (estimate)
      - at most 0.06%
-     - 0.114 (missed)
+     - 0.065 (missed)
      - 
      - 
      - jitter
    * - Frequency change over 1.08 to 1.32 V, range A
      - at most 1.0%
-     - 0.20
+     - 0.56
      - 
      - 
      - supply
    * - Supply current at 1.2 V, range A
      - at most 200 uA
-     - 113.5
+     - 151.5
      - 
      - 
      - supply
    * - Frequency drift over -20 to 110 C, range A
      - at most 3.0%
-     - 0.62
+     - 0.83
      - 
      - 
      - tempco
    * - Reference loop phase margin
      - at least 60 deg
-     - 74.0
-     - 70.9 (ff_cold)
-     - 77.6 (ss_hot)
+     - 74.1
+     - 71.1 (ff_cold)
+     - 77.8 (ss_hot)
      - ota
    * - en to fourth rising clk_out edge, range A
      - at most 5 us
-     - 2.83
-     - 2.29 (ff_cold)
-     - 3.46 (ss_hot)
+     - 2.92
+     - 2.39 (ff_cold)
+     - 3.55 (ss_hot)
      - startup
    * - First three periods after a range change
      - at most 5% from settled
-     - 0.92
-     - 0.86 (ss_cold)
-     - 1.03 (ss_hot)
+     - 1.74
+     - 1.38 (ss_cold)
+     - 1.90 (ff_cold)
      - range_step
+   * - First range-B period after a long range-A run with a leaking plate, 110 C
+     - at most 2%
+     - 
+     - 1.81 (ss_hot)
+     - 1.91 (ff_cold)
+     - plate_leak
 
-The jitter figures are estimates from a .noise run, in which the comparators give 0.099%, the ramp
-current 0.046% and the ladder window 0.045% in range A. The comparator delays are 4.09 ns (comp_hi)
-and 4.29 ns (comp_lo) at tt, and each moves by at most 0.16 ns over 1.08 to 1.32 V (``signoff sim``
-delay, tt, schematic, outside CI).
-The reference current reads 1.26 to 1.45% below Vref/R_ref over the corners (ota). The centre
-frequency does not depend on it, because R_ref cancels.
+The jitter figures are estimates from a .noise run, in which the comparators give 0.058% and the
+ramp current and ladder window together 0.034% in range A. The review of this release read
+comparator delays of about 3.4 ns (comp_hi) and 6.5 ns (comp_lo) at tt, from cell-level schematic
+runs with ideal bias, longer than the first budget for comp_lo because the comparators are sized
+for matching (doc/design_review.rst, R6-1). After en and after a change to range A the
+frequency settles over about 13 periods, as the C_B plate's reference settles, and reads up to about
+1.3% off in the first of them. The reference current reads 1.3 to 1.5% below Vref/R_ref over the
+corners (ota). The centre frequency does not depend on it, because R_ref cancels.
 
 Typical profile
 ---------------
@@ -200,11 +209,11 @@ Typical profile
    :alt: Mean frequency of each step of one profile at tt
 
 The plot shows the mean frequency of each of the 28 scored steps in range A at tt with 4 clocks per
-step (``signoff sim`` profile, tt, schematic). It is made by ``measure/plot_profile.py`` from the
+step (``signoff run`` of commit 16e9a4f, profile, tt, extracted core). It is made by ``measure/plot_profile.py`` from the
 profile's step table (``make profile-plot``).
 
 Not yet characterised
 ---------------------
-The timing core is not drawn yet, so every figure comes from the schematic with estimated wire
-loads. The emission reduction and the model agreement wait for the real-number model, and the
-controller has not been through the digital flow. ``signoff/pending`` lists every open item.
+The emission reduction and the model agreement wait for the real-number model, and the controller
+has not been through the digital flow. ``signoff/pending`` lists every open item, and
+doc/crossings.rst gives the figures at the crossings of the corners.
