@@ -21,11 +21,11 @@ test:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # Whole sign-off run
-signoff: ctrl
+signoff: ctrl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # Profile at tt with the controller, and its plot
-profile: ctrl
+profile: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) profile --corner tt
 	$(PYTHON) -m measure.plot_profile $(PROFILE_DIR)/profile_steps.csv build/profile_tt.png
 
@@ -34,7 +34,7 @@ profile-plot:
 	$(PYTHON) -m measure.plot_profile $(PROFILE_CSV) doc/profile_tt.png
 
 # Head resistance of one R_w segment at the corners that bound the centre frequency
-segment:
+segment: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) segment --corner tt
 	$(SIGNOFF) sim $(CONFIG) segment --corner ss_hot
 	$(SIGNOFF) sim $(CONFIG) segment --corner ff_cold
@@ -44,5 +44,5 @@ ladder:
 	$(PYTHON) scripts/ladder.py
 
 # One bench at one corner, for example make bench-dnl CORNER=ss_cold
-bench-%: ctrl
+bench-%: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
