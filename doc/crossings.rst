@@ -13,6 +13,7 @@ and every other cell from its schematic. Mismatch is not simulated.
 
 .. list-table::
    :header-rows: 1
+
    * - Figure
      - ss_cold_high
      - ff_hot_low

@@ -121,7 +121,7 @@ Icarus Verilog, with adc and dac bridges at the corner's supply, and each output
 through a kit buffer (``sg13g2_buf_2``).
 
 Changes from the first floor plan
---------------------------------
+---------------------------------
 - The range register (a kit ``sg13g2_dfrbp_1``) is reset by en low to range B, with the plate switch
   closed, instead of following the range pin while disabled. C_B is then discharged with the ramp
   and charged with it during the first half period, and it first opens at V_L. The first half period
