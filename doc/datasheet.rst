@@ -82,7 +82,7 @@ Electrical characteristics
 --------------------------
 
 All figures come from the ``signoff run`` of the circuit at commit 16e9a4f (later commits change
-comments and documents only), with the timing core and both steering arrays simulated from their
+documents, the reasons in signoff/pending and make prerequisites only), with the timing core and both steering arrays simulated from their
 extracted layouts and every other cell from its schematic with estimated wire loads. The typical
 column is tt (1.2 V, 25 C). The lowest and highest columns are over tt, ss_hot, ff_cold and ss_cold
 where the bench runs at every corner, and are empty where the specification asks for tt only.

@@ -53,7 +53,7 @@ extracted layouts. The design is described in [doc/design.rst](doc/design.rst), 
 ## Results
 
 Every figure below comes from the `signoff run` of the circuit at commit 16e9a4f (later commits
-change comments and documents only), with the timing core, steer_src and steer_snk simulated from
+change documents, the reasons in signoff/pending and make prerequisites only), with the timing core, steer_src and steer_snk simulated from
 their extracted layouts and every other cell from its schematic with estimated wire loads. The
 bench named is a bench of that run. The corners are tt (1.2 V, 25 C), ss_hot, ff_cold and ss_cold,
 and where a row holds at every corner, the range over the four corners is given.
