@@ -23,7 +23,7 @@ rh2 half 0 1meg
 .save v(clk_out) v(half)
 
 .control
-* Mean frequency over eight clocks after 2.5 us at each temperature, kept as
+* Mean frequency over eight clocks after 5 us at each temperature, kept as
 * variables because every run starts a new plot
 option temp=25
 tran 1n 8u 0 0.5n
