@@ -1,4 +1,4 @@
-* Threshold-to-turn delays at the ramp slopes of both ranges
+* Threshold-to-turn delays at the ramp slopes of both ranges, codes +7 and -7
 
 * Supply and reference through real impedances
 vdd vdd 0 {vdd}
@@ -49,24 +49,39 @@ cclk clk 0 55f
 vthh thh 0 {v_high}
 vthl thl 0 {v_low}
 
-* One triangle at the slopes of range A, then one at those of range B, each from 20 mV below V_L
-* to 20 mV above V_H and back. Each comparator must see the whole ramp before its crossing,
-* because it recovers from deep overdrive: an approach of only 50 mV read 2 ns short at ff_cold.
+* Triangles at the slopes of codes +7 and -7 of each range, each from 20 mV below V_L to 20 mV
+* above V_H and back. Each comparator must see the whole ramp before its crossing, because it
+* recovers from deep overdrive: an approach of only 50 mV read 2 ns short at ff_cold. Range A runs
+* four triangles before it reads one, because the kick of the ramp into the ladder taps takes a few
+* periods to repeat: at tt the first four read comp_hi 6.41, 5.90, 5.50 and 5.32 ns.
 .param edge = 20m
 .param swing = {v_high - v_low + 2 * edge}
-.param ta1 = 60n
-.param ta2 = {ta1 + swing / slope_a_up}
-.param ta3 = {ta2 + swing / slope_a_down}
-.param tb2 = {ta3 + swing / slope_b_up}
-.param tb3 = {tb2 + swing / slope_b_down}
-.param tend = {tb3 + 20n}
-vramp rampd 0 pwl(0 {v_low - edge} {ta1} {v_low - edge} {ta2} {v_high + edge} {ta3} {v_low - edge}
-+ {tb2} {v_high + edge} {tb3} {v_low - edge})
+.param t0 = 60n
+.param t1u = {t0 + swing / slope_a_up_fast}
+.param t1d = {t1u + swing / slope_a_down_fast}
+.param t2u = {t1d + swing / slope_a_up_fast}
+.param t2d = {t2u + swing / slope_a_down_fast}
+.param t3u = {t2d + swing / slope_a_up_fast}
+.param t3d = {t3u + swing / slope_a_down_fast}
+.param t4u = {t3d + swing / slope_a_up_fast}
+.param t4d = {t4u + swing / slope_a_down_fast}
+.param t5u = {t4d + swing / slope_a_up_slow}
+.param t5d = {t5u + swing / slope_a_down_slow}
+.param t6u = {t5d + swing / slope_b_up_fast}
+.param t6d = {t6u + swing / slope_b_down_fast}
+.param t7u = {t6d + swing / slope_b_up_slow}
+.param t7d = {t7u + swing / slope_b_down_slow}
+.param tend = {t7d + 20n}
+vramp rampd 0 pwl(0 {v_low - edge} {t0} {v_low - edge} {t1u} {v_high + edge}
++ {t1d} {v_low - edge} {t2u} {v_high + edge} {t2d} {v_low - edge} {t3u} {v_high + edge}
++ {t3d} {v_low - edge} {t4u} {v_high + edge} {t4d} {v_low - edge} {t5u} {v_high + edge}
++ {t5d} {v_low - edge} {t6u} {v_high + edge} {t6d} {v_low - edge} {t7u} {v_high + edge}
++ {t7d} {v_low - edge})
 rramp rampd ramp 100
 
 .nodeset v(vsrc)=0.7 v(vsnk)=0.5 v(xbias.pbf)=0.6
 .include $ROOT/benches/transient_options.sp
-.tran 0.1n {tend} 0 0.2n
+.tran 0.1n {tend} 0 0.5n
 .save v(ramp) v(dir) v(thh) v(thl) v(half)
 
 .control
@@ -74,22 +89,38 @@ run
 
 * Delay from each crossing of the operating point's thresholds to the turn of dir
 * It holds the comparator offsets and the kick of the ramp into the ladder taps.
-meas tran cross_hi_a when v(ramp)=v(thh) rise=1
-meas tran turn_hi_a when v(dir)=v(half) fall=1
-meas tran cross_lo_a when v(ramp)=v(thl) fall=1
-meas tran turn_lo_a when v(dir)=v(half) rise=1
-meas tran cross_hi_b when v(ramp)=v(thh) rise=2
-meas tran turn_hi_b when v(dir)=v(half) fall=2
-meas tran cross_lo_b when v(ramp)=v(thl) fall=2
-meas tran turn_lo_b when v(dir)=v(half) rise=2
-let delay_hi_a = turn_hi_a - cross_hi_a
-let delay_lo_a = turn_lo_a - cross_lo_a
-let delay_hi_b = turn_hi_b - cross_hi_b
-let delay_lo_b = turn_lo_b - cross_lo_b
-echo "delay_hi_a = $&delay_hi_a"
-echo "delay_lo_a = $&delay_lo_a"
-echo "delay_hi_b = $&delay_hi_b"
-echo "delay_lo_b = $&delay_lo_b"
+meas tran cross_hi_a_fast when v(ramp)=v(thh) rise=4
+meas tran turn_hi_a_fast when v(dir)=v(half) fall=4
+let delay_hi_a_fast = turn_hi_a_fast - cross_hi_a_fast
+echo "delay_hi_a_fast = $&delay_hi_a_fast"
+meas tran cross_lo_a_fast when v(ramp)=v(thl) fall=4
+meas tran turn_lo_a_fast when v(dir)=v(half) rise=4
+let delay_lo_a_fast = turn_lo_a_fast - cross_lo_a_fast
+echo "delay_lo_a_fast = $&delay_lo_a_fast"
+meas tran cross_hi_a_slow when v(ramp)=v(thh) rise=5
+meas tran turn_hi_a_slow when v(dir)=v(half) fall=5
+let delay_hi_a_slow = turn_hi_a_slow - cross_hi_a_slow
+echo "delay_hi_a_slow = $&delay_hi_a_slow"
+meas tran cross_lo_a_slow when v(ramp)=v(thl) fall=5
+meas tran turn_lo_a_slow when v(dir)=v(half) rise=5
+let delay_lo_a_slow = turn_lo_a_slow - cross_lo_a_slow
+echo "delay_lo_a_slow = $&delay_lo_a_slow"
+meas tran cross_hi_b_fast when v(ramp)=v(thh) rise=6
+meas tran turn_hi_b_fast when v(dir)=v(half) fall=6
+let delay_hi_b_fast = turn_hi_b_fast - cross_hi_b_fast
+echo "delay_hi_b_fast = $&delay_hi_b_fast"
+meas tran cross_lo_b_fast when v(ramp)=v(thl) fall=6
+meas tran turn_lo_b_fast when v(dir)=v(half) rise=6
+let delay_lo_b_fast = turn_lo_b_fast - cross_lo_b_fast
+echo "delay_lo_b_fast = $&delay_lo_b_fast"
+meas tran cross_hi_b_slow when v(ramp)=v(thh) rise=7
+meas tran turn_hi_b_slow when v(dir)=v(half) fall=7
+let delay_hi_b_slow = turn_hi_b_slow - cross_hi_b_slow
+echo "delay_hi_b_slow = $&delay_hi_b_slow"
+meas tran cross_lo_b_slow when v(ramp)=v(thl) fall=7
+meas tran turn_lo_b_slow when v(dir)=v(half) rise=7
+let delay_lo_b_slow = turn_lo_b_slow - cross_lo_b_slow
+echo "delay_lo_b_slow = $&delay_lo_b_slow"
 .endc
 
 .end

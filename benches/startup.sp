@@ -20,7 +20,7 @@ rh1 vdd half 1meg
 rh2 half 0 1meg
 
 .include $ROOT/benches/transient_options.sp
-.save v(en) v(clk_out) v(half)
+.save v(en) v(clk_out) v(half) v(xdut.ramp)
 
 .control
 tran 1n 8u 0 0.5n
@@ -28,6 +28,11 @@ meas tran ten when v(en)=v(half) rise=1
 meas tran tfourth when v(clk_out)=v(half) rise=4
 let tstart = (tfourth - ten) * 1e6
 echo "t_start_us = $&tstart"
+
+* Keep the waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(en) v(clk_out) v(xdut.ramp)
 .endc
 
 .end

@@ -120,6 +120,23 @@ def agreement_pct(model, transistors):
     return 100.0 * abs(model - transistors) / transistors
 
 
+def ramp_current(currents, direction, src, snk):
+    """Ramp current of one direction at a source and a sink code, as the model combines them."""
+    table_src, table_snk = currents[direction, "src"], currents[direction, "snk"]
+    return table_src[src] + table_snk[snk] - (table_src[0] + table_snk[0]) / 2
+
+
+def delay_fit(fast, slow, slope_fast, slope_slow, name):
+    """Delay and overdrive of t_d = delay + overdrive / slope, through two slopes."""
+    if not (slope_fast > slope_slow > 0):
+        raise MeasureError(f"{name}: slopes {slope_fast!r} and {slope_slow!r} V/s are not in order")
+    for value in (fast, slow):
+        if not 0 < value < 100e-9:
+            raise MeasureError(f"{name}: delay {value!r} s is outside 0 to 100 ns")
+    overdrive = (slow - fast) / (1 / slope_slow - 1 / slope_fast)
+    return fast - overdrive / slope_fast, overdrive
+
+
 def parameter_lines(window, currents, caps, delays):
     lines = ["# Model parameters from the block runs of the model bench at this corner",
              f"cap_a {caps['a']:.9e}", f"cap_b {caps['b']:.9e}",
@@ -128,8 +145,9 @@ def parameter_lines(window, currents, caps, delays):
         for array in ARRAYS:
             for code in range(CODES):
                 lines.append(f"{direction}_{array}{code} {currents[direction, array][code]:.9e}")
-    for name in ("delay_hi_a", "delay_lo_a", "delay_hi_b", "delay_lo_b"):
-        lines.append(f"{name} {delays[name]:.9e}")
+    for name in ("hi_a", "lo_a", "hi_b", "lo_b"):
+        lines.append(f"delay_{name} {delays[name][0]:.9e}")
+        lines.append(f"overdrive_{name} {delays[name][1]:.9e}")
     return lines
 
 
@@ -234,19 +252,34 @@ def main():
                  f"{1e12 * discharge:.4f} pF discharging")
         caps[name] = (charge + discharge) / 2
 
-    # Run the delays at each range's own slope
+    # Run the delays at the slopes of codes +7 and -7 in each range
     progress("model: running the threshold delays")
-    code0 = {direction: (currents[direction, "src"][0] + currents[direction, "snk"][0]) / 2
-             for direction in DIRECTIONS}
-    slopes = {f"slope_{name}_{way}": code0[direction] / caps[name]
-              for name in ("a", "b") for way, direction in (("up", "charge"), ("down", "discharge"))}
+    slopes = {}
+    for name in ("a", "b"):
+        for speed, src, snk in (("fast", 7, 0), ("slow", 0, 7)):
+            for way, direction in (("up", "charge"), ("down", "discharge")):
+                slopes[f"slope_{name}_{way}_{speed}"] = (
+                    ramp_current(currents, direction, src, snk) / caps[name])
     delay_deck = write_deck(folder, "delay", header, netlist,
                             dict(slopes, v_high=window[0], v_low=window[1]))
     delay_log = finish_spice(*start_spice(folder, delay_deck), "delay")
-    delays = read_figures(delay_log, ["delay_hi_a", "delay_lo_a", "delay_hi_b", "delay_lo_b"])
-    for name, value in delays.items():
-        if not 0 < value < 100e-9:
-            raise MeasureError(f"{name} = {value!r} s is outside 0 to 100 ns")
+    measured = read_figures(delay_log, [f"delay_{side}_{name}_{speed}" for side in ("hi", "lo")
+                                        for name in ("a", "b") for speed in ("fast", "slow")])
+    delays = {}
+    for side, way in (("hi", "up"), ("lo", "down")):
+        for name in ("a", "b"):
+            key = f"{side}_{name}"
+            delays[key] = delay_fit(measured[f"delay_{key}_fast"], measured[f"delay_{key}_slow"],
+                                    slopes[f"slope_{name}_{way}_fast"],
+                                    slopes[f"slope_{name}_{way}_slow"], f"delay_{key}")
+
+    # Delays at the slopes of code 0, for the report
+    code0_delays = {}
+    for side, direction in (("hi", "charge"), ("lo", "discharge")):
+        for name in ("a", "b"):
+            delay, overdrive = delays[f"{side}_{name}"]
+            slope = ramp_current(currents, direction, 0, 0) / caps[name]
+            code0_delays[f"{side}_{name}"] = delay + overdrive / slope
 
     # Write the parameters and run the model
     params = os.path.join(folder, "model_params.txt")
@@ -276,10 +309,7 @@ def main():
         "cap_a_pf": 1e12 * caps["a"],
         "cap_b_pf": 1e12 * caps["b"],
         "window_mv": 1e3 * (window[0] - window[1]),
-        "delay_hi_a_ns": 1e9 * delays["delay_hi_a"],
-        "delay_lo_a_ns": 1e9 * delays["delay_lo_a"],
-        "delay_hi_b_ns": 1e9 * delays["delay_hi_b"],
-        "delay_lo_b_ns": 1e9 * delays["delay_lo_b"],
+        **{f"delay_{key}_ns": 1e9 * value for key, value in code0_delays.items()},
     })
 
 

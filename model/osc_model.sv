@@ -11,7 +11,7 @@ module osc_model (
 );
 
     localparam real SECOND = 1e9;
-    localparam int  COUNT = 40;
+    localparam int  COUNT = 44;
 
     // Block figures from the parameter file
     real cap_a;
@@ -27,6 +27,10 @@ module osc_model (
     real delay_lo_a;
     real delay_hi_b;
     real delay_lo_b;
+    real overdrive_hi_a;
+    real overdrive_lo_a;
+    real overdrive_hi_b;
+    real overdrive_lo_b;
     bit  loaded = 1'b0;
 
     // Ramp state, valid at last_update
@@ -59,7 +63,11 @@ module osc_model (
             36: return "delay_hi_a";
             37: return "delay_lo_a";
             38: return "delay_hi_b";
-            default: return "delay_lo_b";
+            39: return "delay_lo_b";
+            40: return "overdrive_hi_a";
+            41: return "overdrive_lo_a";
+            42: return "overdrive_hi_b";
+            default: return "overdrive_lo_b";
         endcase
     endfunction
 
@@ -77,12 +85,15 @@ module osc_model (
         return range_q ? cap_b : cap_a;
     endfunction
 
-    function automatic real delay_hi();
-        return range_q ? delay_hi_b : delay_hi_a;
+    // Comparator and latch delay, t_d = delay + overdrive / slope
+    function automatic real delay_hi(input real ramp_slope);
+        return range_q ? delay_hi_b + overdrive_hi_b / ramp_slope
+                       : delay_hi_a + overdrive_hi_a / ramp_slope;
     endfunction
 
-    function automatic real delay_lo();
-        return range_q ? delay_lo_b : delay_lo_a;
+    function automatic real delay_lo(input real ramp_slope);
+        return range_q ? delay_lo_b + overdrive_lo_b / ramp_slope
+                       : delay_lo_a + overdrive_lo_a / ramp_slope;
     endfunction
 
     task automatic read_parameters();
@@ -146,12 +157,16 @@ module osc_model (
         delay_lo_a = value[37];
         delay_hi_b = value[38];
         delay_lo_b = value[39];
+        overdrive_hi_a = value[40];
+        overdrive_lo_a = value[41];
+        overdrive_hi_b = value[42];
+        overdrive_lo_b = value[43];
         window = v_high - v_low;
 
         for (int i = 0; i < 36; i++)
             if (value[i] <= 0.0 && i != 3)
                 $fatal(1, "osc_model: %s must be positive, not %g", parameter_name(i), value[i]);
-        for (int i = 36; i < COUNT; i++)
+        for (int i = 36; i < 40; i++)
             if (value[i] < 0.0)
                 $fatal(1, "osc_model: %s must not be negative, not %g", parameter_name(i),
                        value[i]);
@@ -167,10 +182,11 @@ module osc_model (
 
         $display({"osc_model: %0d values from %s, cap_a %.4g F, cap_b %.4g F, window %.4g V ",
                   "(%.4g to %.4g), code 0 %.4g A up and %.4g A down, delays A %.4g/%.4g s, ",
-                  "B %.4g/%.4g s"},
+                  "B %.4g/%.4g s, overdrives A %.4g/%.4g V, B %.4g/%.4g V"},
                  COUNT, file_name, cap_a, cap_b, window, v_low, v_high,
                  charge_current(0, 0), discharge_current(0, 0),
-                 delay_hi_a, delay_lo_a, delay_hi_b, delay_lo_b);
+                 delay_hi_a, delay_lo_a, delay_hi_b, delay_lo_b,
+                 overdrive_hi_a, overdrive_lo_a, overdrive_hi_b, overdrive_lo_b);
         loaded = 1'b1;
     endtask
 
@@ -204,6 +220,7 @@ module osc_model (
 
     initial begin : run
         real delay;
+        real turn_delay;
         bit  timed_out;
 
         read_parameters();
@@ -238,7 +255,11 @@ module osc_model (
                     // The ramp is set to the threshold because the wait was rounded to 1 fs.
                     ramp = dir ? v_high : v_low;
                     turning = 1'b1;
-                    turn_time = $realtime + (dir ? delay_hi() : delay_lo()) * SECOND;
+                    turn_delay = dir ? delay_hi(slope) : delay_lo(-slope);
+                    if (turn_delay < 0.0)
+                        $fatal(1, "osc_model: turn delay %g s is negative at a slope of %g V/s",
+                               turn_delay, slope);
+                    turn_time = $realtime + turn_delay * SECOND;
                 end else begin
                     // Turn, the range is taken at the start of a charge ramp
                     turning = 1'b0;

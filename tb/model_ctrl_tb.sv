@@ -67,8 +67,10 @@ module model_ctrl_tb;
         charge = charge_current(src_code, snk_code);
         discharge = discharge_current(src_code, snk_code);
         cap = range_b ? dut.cap_b : dut.cap_a;
-        delay_hi = range_b ? dut.delay_hi_b : dut.delay_hi_a;
-        delay_lo = range_b ? dut.delay_lo_b : dut.delay_lo_a;
+        delay_hi = range_b ? dut.delay_hi_b + dut.overdrive_hi_b * cap / charge
+                           : dut.delay_hi_a + dut.overdrive_hi_a * cap / charge;
+        delay_lo = range_b ? dut.delay_lo_b + dut.overdrive_lo_b * cap / discharge
+                           : dut.delay_lo_a + dut.overdrive_lo_a * cap / discharge;
         window = dut.v_high - dut.v_low;
         return (window * cap / charge + delay_hi + delay_lo * discharge / charge
                 + window * cap / discharge + delay_lo + delay_hi * charge / discharge) * SECOND;
@@ -279,7 +281,8 @@ module model_ctrl_tb;
         start = $realtime;
         @(negedge clk_out or negedge en);
         if (en === 1'b1) begin
-            expected = (dut.cap_b * dut.v_high / charge_current(0, 0) + dut.delay_hi_b) * SECOND;
+            expected = (dut.cap_b * dut.v_high / charge_current(0, 0) + dut.delay_hi_b
+                        + dut.overdrive_hi_b * dut.cap_b / charge_current(0, 0)) * SECOND;
             first_ramps++;
             if (($realtime - start) / expected - 1.0 > TOLERANCE ||
                 1.0 - ($realtime - start) / expected > TOLERANCE)

@@ -108,6 +108,45 @@ class ClockTest(unittest.TestCase):
             model.clock_frequency(time, clock, 1.2, 8, "test")
 
 
+class DelayFitTest(unittest.TestCase):
+
+    def test_known_overdrive(self):
+        # 5 ns plus 3 mV at 1 and at 2 V/us reads 8 and 6.5 ns
+        print("model: a delay of 5 ns and an overdrive of 3 mV come back from two slopes")
+        delay, overdrive = model.delay_fit(6.5e-9, 8e-9, 2e6, 1e6, "test")
+        self.assertAlmostEqual(delay / 1e-9, 5.0, places=9)
+        self.assertAlmostEqual(overdrive / 1e-3, 3.0, places=9)
+
+    def test_delay_falling_with_slope(self):
+        print("model: a delay that grows with the slope gives a negative overdrive")
+        delay, overdrive = model.delay_fit(8e-9, 6.5e-9, 2e6, 1e6, "test")
+        self.assertAlmostEqual(overdrive / 1e-3, -3.0, places=9)
+        self.assertAlmostEqual(delay / 1e-9, 9.5, places=9)
+
+    def test_swapped_slopes(self):
+        print("model: slopes given slow first fail")
+        with self.assertRaises(MeasureError):
+            model.delay_fit(6.5e-9, 8e-9, 1e6, 2e6, "test")
+
+    def test_bad_delay(self):
+        print("model: a negative or stale delay fails")
+        with self.assertRaises(MeasureError):
+            model.delay_fit(-1e-9, 8e-9, 2e6, 1e6, "test")
+        with self.assertRaises(MeasureError):
+            model.delay_fit(6e-9, 1.0, 2e6, 1e6, "test")
+
+
+class CurrentTest(unittest.TestCase):
+
+    def test_combination(self):
+        print("model: each array's step adds to the mean code-0 current")
+        currents = {("charge", "src"): np.array([1.01, 1.02, 1.03, 1.04, 1.05, 1.06, 1.07, 1.08]),
+                    ("charge", "snk"): np.array([0.99, 0.98, 0.97, 0.96, 0.95, 0.94, 0.93, 0.92])}
+        self.assertAlmostEqual(model.ramp_current(currents, "charge", 0, 0), 1.0, places=12)
+        self.assertAlmostEqual(model.ramp_current(currents, "charge", 7, 0), 1.07, places=12)
+        self.assertAlmostEqual(model.ramp_current(currents, "charge", 0, 7), 0.93, places=12)
+
+
 class AgreementTest(unittest.TestCase):
 
     def test_both_sides(self):
@@ -128,11 +167,12 @@ class ParameterTest(unittest.TestCase):
         print("model: the parameter file holds each name once")
         currents = {(direction, array): np.full(8, 1e-6)
                     for direction in model.DIRECTIONS for array in model.ARRAYS}
-        delays = {"delay_hi_a": 1e-9, "delay_lo_a": 2e-9, "delay_hi_b": 3e-9, "delay_lo_b": 4e-9}
+        delays = {"hi_a": (1e-9, 1e-3), "lo_a": (2e-9, 0.0), "hi_b": (3e-9, 0.0), "lo_b": (4e-9, 0.0)}
         lines = model.parameter_lines((0.6, 0.3), currents, {"a": 1e-12, "b": 4e-12}, delays)
         names = [line.split()[0] for line in lines if not line.startswith("#")]
         self.assertEqual(len(names), len(set(names)))
-        self.assertEqual(len(names), 4 + 32 + 4)
+        self.assertEqual(len(names), 4 + 32 + 8)
+        self.assertIn("overdrive_hi_a", names)
         self.assertIn("discharge_snk7", names)
 
 

@@ -74,6 +74,16 @@ class ModelRun(unittest.TestCase):
         say("charge 2 uA, discharge 1 uA, 4 and 6 ns: 157 + 314 = 471 ns, 1845 ns in B")
         self.check_fcenter("osc_charge_fast.txt", 1e3 / 471, 1e3 / 1845)
 
+    def test_overdrive(self):
+        say("overdrives of 3 and 1 mV at 1 V/us add 4 ns a turn pair: 628 ns, 2456 ns in B")
+        self.check_fcenter("osc_overdrive.txt", 1e3 / 628, 1e3 / 2456)
+
+    def test_negative_turn_delay(self):
+        say("an overdrive that leaves a negative delay stops the run")
+        result, _ = self.run_model(os.path.join(CASES, "osc_negative_overdrive.txt"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("negative", result.stdout)
+
     def test_profile_edges(self):
         say("six profiles of 1% units start at code 0, with the overshoot of the old code first")
         figures, edges = self.figures("osc_round.txt", profiles=None)

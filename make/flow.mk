@@ -1,0 +1,7 @@
+# Controller flow
+
+.PHONY: flow
+
+# Take the controller through the stock OpenROAD flow to a routed block
+flow:
+	bash scripts/flow.sh
