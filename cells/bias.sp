@@ -29,9 +29,10 @@ xmqf vcasq pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u
 xmqt vcasq vcasq vqm vss sg13_lv_nmos w=1.8u l=1u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u
 xmqb vqm vqm vss vss sg13_lv_nmos w=15u l=16u ng=15 as=4.5p ad=4.5p ps=30.6u pd=30.6u
 
-* Sink unit bias, about 1.36 uA into 33 unit fingers for 41 nA a unit
-* Both arrays aim at 2.5% in range A at tt, because range B and ff_cold read up to 20% more.
-xmkf vsnkd pbias vdd vdd sg13_lv_pmos w=0.9u l=2u ng=1 as=0.27p ad=0.27p ps=2.4u pd=2.4u
+* Sink unit bias, about 1.46 uA into 33 unit fingers for 44 nA a unit
+* The units are as large as range B allows at ff_cold, where code +7 reads 2.94% against the
+* 3.0% ceiling, because the emission reading at tt needs range A near 2.7%.
+xmkf vsnkd pbias vdd vdd sg13_lv_pmos w=0.96u l=2u ng=1 as=0.288p ad=0.288p ps=2.52u pd=2.52u
 xmkd vsnkd vsnkd vss vss sg13_lv_nmos w=33u l=16u ng=33 as=9.9p ad=9.9p ps=66.6u pd=66.6u
 xrk vsnkd vsnk vss rppd w=0.5u l=197u b=0
 xck vsnk vss cap_cmim w=25.7u l=25.7u

@@ -65,3 +65,26 @@ design notes), which is not an attempt on these rows, and the estimate reads 0.0
 the comparators at 0.058% and 0.062% and the ramp and window together at 0.034% and 0.019%
 (``signoff run`` of commit 16e9a4f, jitter, tt, extracted core, estimate). The rows stay unmet with
 these figures.
+
+emi_reduction (at least 8 dB, range A, 32 clocks per step, model)
+-----------------------------------------------------------------
+1. First model, with the turn delays from one triangle at the slopes of code 0: 7.77 dB at tt,
+   6.39 at ss_hot, 6.50 at ss_cold and 9.23 at ff_cold (``signoff sim`` model, extracted core and
+   arrays, every other cell from its schematic). The model read range A's deviation at tt as 2.45%
+   against 2.56% on transistors, because a fixed delay dilutes every code alike.
+2. Delays read from the fourth triangle in range A, where the kick of the ramp into the ladder taps
+   repeats, and fitted over the slopes of codes +7 and -7: 7.94 dB at tt, 6.53 at ss_hot, 6.61 at
+   ss_cold and 9.34 at ff_cold (``signoff sim`` model). The model's deviation at tt reads 2.54%.
+3. Unit current raised by 5.7% (sink unit feed 0.96 um wide instead of 0.9 um), as far as range B
+   allows against the 3.0% ceiling at ff_cold, where code +7 reads 2.94% on transistors (``signoff
+   sim`` freq_b, ff_cold) and 2.96% in the model: 8.13 dB at tt, 6.74 at ss_hot, 6.82 at ss_cold and
+   9.49 at ff_cold (``make model-runs``).
+
+The row is met at tt and ff_cold, and missed at ss_hot and ss_cold, whose centre frequencies are
+3.30 and 3.32 MHz. A step lasts 32 clocks, so a slower clock dwells longer on each level while its
+deviation in Hz shrinks. An ideal clock at 3.30 MHz on the same profile reads 6.56 dB at ±2.5%,
+7.25 dB at ±3.0% and would need about ±3.7% for 8 dB (``measure.spectrum`` on a computed edge list),
+which the 3.0% ceiling of the deviation rows does not allow. Only a higher centre frequency at the
+slow corners, from a trim of R_w or C, would meet the row there. ss_hot and ss_cold stay printed as
+unmet with 6.74 and 6.82 dB.
+

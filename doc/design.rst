@@ -120,6 +120,56 @@ source array from 0 to 7 and back, then the sink array. In ngspice it runs throu
 Icarus Verilog, with adc and dac bridges at the corner's supply, and each output drives the arrays
 through a kit buffer (``sg13g2_buf_2``).
 
+Real-number model
+-----------------
+The model (``model/osc_model.sv``) integrates the ramp piecewise linearly between events. A charge
+ramp runs at I_c/C up to V_H, goes on for the turn delay t_d of comp_hi, and then the discharge ramp
+runs at I_d/C down to V_L and past it for comp_lo's t_d, so each code gives the period
+
+    T = C·W/I_c + C·W/I_d + t_dh·(1 + I_c/I_d) + t_dl·(1 + I_d/I_c)
+
+with W = V_H − V_L, which is 2·C·R_w·(I_lad/I_osc) + 4·t_d for equal currents. A code change acts on
+the slope at once, and the range register takes the range pin at each start of a charge ramp. The
+controller (``rtl/ctrl.sv``) is clocked by the model's clock, so the model's clock follows the
+profile, the range pin and step32 as the circuit does.
+
+Every parameter comes from runs that the model bench (``measure/model.py``) makes at the corner,
+through the netlists that signoff gives it (extracted core and arrays, every other cell from its
+schematic):
+
+- V_H and V_L come from an operating point at code 0 (``benches/model_dc.sp``).
+- I_c and I_d of every code of each array come from DC sweeps of the core with the ramp held at V_L,
+  mid-window and V_H. Each is the current that crosses the window in the same time, by Simpson's rule
+  on 1/I, because the discharge copy loses up to 6% of its current near V_L at ff_cold.
+- C of each range is the mean of AC admittances of the ramp at 1 MHz, at five levels a tenth of the
+  window and more inside the thresholds, in both directions, with both comparators and the core on
+  the ramp. A comparator biased at its trip point shows its gain and not the load that the passing
+  ramp sees, so the levels stay clear of the thresholds.
+- The turn delays come from a transient of the ladder, comparators, latch, buffer and core, with the
+  ramp driven through 100 Ohm in triangles at the slopes of codes +7 and -7 (``benches/model_delay.sp``).
+  Each delay runs from the crossing of the operating point's threshold to the turn of dir, so it
+  holds the comparator offset and the kick of the ramp into the ladder taps. Each comparator must
+  see the whole ramp before its crossing, and range A reads its fourth triangle, because the taps'
+  kick takes a few periods to repeat. The two slopes give t_d = delay + overdrive/slope, which
+  shortens the turn at a faster code and adds about 0.1 points to range A's deviation.
+- Code 0 of each range is also run as a whole transient (``benches/model_tran.sp``) for the
+  agreement rows. The reference is enabled from the operating point and only the ramp, latch and
+  range register start at en, so range A settles within 4 us and range B within 6 us.
+
+The emission figure is read from six profiles of the model's clock in range A at 32 clocks per step
+(``measure/spectrum.py``). The fundamental is the unit phasor that advances by one turn from one
+rising edge to the next, so the unmodulated tone reads 0 dB. It passes a Gaussian filter whose
+amplitude is half at ±4.5 kHz (the 9 kHz of CISPR 16-1-1 band B at its -6 dB points), and a peak
+detector takes the largest envelope over every tuning and over the whole record, less 208 us at
+each end. An ideal 4.00 MHz clock on this profile reads 7.15, 8.04 and 8.75 dB at ±2.0, ±2.5 and
+±3.0%.
+
+Controller flow
+---------------
+``scripts/flow.sh`` takes the controller through the kit's stock OpenROAD flow to a routed block
+and times it at the slow and fast Liberty corners with a 5% derate. ``doc/flow.rst`` gives its
+settings and constraints.
+
 Changes from the first floor plan
 ---------------------------------
 - The range register (a kit ``sg13g2_dfrbp_1``) is reset by en low to range B, with the plate switch
@@ -139,4 +189,6 @@ Changes from the first floor plan
   diode, its copies and the charge mirror are 8 um long instead, and the units are 16 um long. The
   discharge copy is not cascoded, because at V_L (0.35 V) a cascode would keep less than 0.1 V.
 - The source unit bias is fed from the sink unit diode instead of from ``nbias``.
+- The units carry about 44 nA, as much as range B allows at ff_cold against the 3.0% ceiling,
+  because the emission reading at tt needs range A near 2.7%.
 - The ladder's current and the oscillator current share one filtered gate line.

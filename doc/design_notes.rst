@@ -183,3 +183,20 @@ freq_a now holds code 0 for 7.8 us and every measurement takes the last four per
 change. The same case reads 2.40% and 2.56% (``signoff sim`` freq_a, ss_hot, extracted core), and
 the supply and tempco benches measure after 5 us.
 
+Model delays from a short approach
+----------------------------------
+The model bench first took each turn delay from a ramp that rested 50 mV below the threshold and
+then crossed it at the range's slope. At ff_cold the model read fcenter_a 2.60% high (4.796 against
+4.675 MHz), because comp_hi read 3.57 ns there while in the oscillator, where the ramp comes up from
+V_L, the ramp turned about 4.8 ns after it crossed the operating point's V_H. The comparator recovers
+from deep overdrive, and the ramp kicks the ladder taps by a few millivolts through the comparator
+inputs. The delay bench now drives whole triangles from 20 mV below V_L to 20 mV above V_H, times
+each turn from the crossing of the operating point's threshold, and reads the fourth triangle in
+range A. The agreement reads 0.17% at ff_cold (``make model-runs``).
+
+Ramp admittance at the thresholds
+---------------------------------
+AC runs of the ramp held exactly at V_L and V_H read C_A between 2.95 and 3.70 pF at ff_cold, with up
+to 15 uS of conductance, because a comparator biased at its trip point shows its gain. The levels
+now lie a tenth of the window and more inside the thresholds, where C_A reads 3.47 to 3.49 pF.
+

@@ -3,8 +3,8 @@ Design review
 
 This table follows every finding of the plan's review (DR1 to DR13), of the second review of the
 plan (R2-1 to R2-4) and of the three reviews of the changed plan (R3-1 to R3-4, R4-1 to R4-3 and
-R5-1) through the design, the findings of the review of the first release (FR1 to FR7) and those of the review of the changed
-plan of this release (R6-1 to R6-6). A
+R5-1) through the design, the findings of the review of the first release (FR1 to FR9) and those of the review of the changed
+plan of the second release (R6-1 to R6-6). A
 bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
 
 .. list-table::
@@ -222,6 +222,28 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - design.rst opens on the circuit. dnl and dnl_direction now run with 30 seeds at every corner,
        and the README gives their figures from that run
      - dnl at every corner
+   * - FR8
+     - An operating point gives no node capacitance, so a model with the cap_cmim values leaves out
+       3.1 to 4.6% of the ramp's capacitance at ff_cold, and one I_osc ignores the charge to
+       discharge ratio of 1.002 to 1.030. The model then reads fcenter_a 3 to 4% high
+     - yes
+     - C of each range is the mean of AC admittances of the extracted ramp with both comparators on
+       it, at five levels inside the window in both directions. Charge and discharge currents of
+       every code come apart from DC sweeps at V_L, mid-window and V_H. The turn delays come from
+       whole triangles at each range's own slopes of codes +7 and -7, from the operating point's
+       thresholds. A first cut that took the delays from a 50 mV approach still read fcenter_a 2.6%
+       high at ff_cold (doc/design_notes.rst)
+     - model_agreement_a and model_agreement_b at every corner (model), 0.17 to 0.39% and 0.25 to
+       0.34% in ``make model-runs``
+   * - FR9
+     - The model fault reruns the whole model bench, both code-0 transients included, at every
+       corner, which adds far more to CI than the DC part that it aims at
+     - no
+     - The code-0 transients enable the reference from the operating point, so only the ramp, latch
+       and range register start at en, and they run 4 us (range A) and 6 us (range B) beside the DC
+       and AC run. No mismatch is drawn in the model bench. The bench takes about 2.5 minutes and 4
+       CPU minutes a corner, and the README gives the time of CI with the bench and its fault
+     - the CI time in the README
    * - R6-1
      - comp_lo's 32 uA tail leaves saturation with its inputs near V_L at 1.08 V (Vsd 0.129 V against
        a Vdsat of 0.206 V at ss_cold), and its delay reads 6.1 to 6.6 ns against the 4 ns budget at tt

@@ -51,7 +51,7 @@ def plot_codes(folder, output):
     axis.set_ylabel("frequency (MHz)")
     axis.set_title("Range A, frequency against code (model)")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=8, loc="upper left")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -98,9 +98,9 @@ def plot_startup(path, output):
     axis.plot(time, table["xdut.ramp"], label="ramp", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("Start-up from en, range A at tt (schematic with the extracted core)")
+    axis.set_title("Start-up from en, range A, tt (extracted core)")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8, loc="upper right")
+    axis.legend(fontsize=8, loc="center right")
     figure.tight_layout()
     figure.savefig(output)
 

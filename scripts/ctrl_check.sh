@@ -56,7 +56,7 @@ run_bench() {
 run_bench ctrl_tb failures "" "$root/rtl/ctrl.sv"
 failures="$result"
 
-run_bench model_ctrl_tb failures "+params=$root/tb/model_params_nominal.txt" \
+run_bench model_ctrl_tb failures "+params=$root/tb/model_params_tt.txt" \
     "$root/model/osc_model.sv" "$root/rtl/ctrl.sv"
 failures=$((failures + result))
 
