@@ -71,7 +71,7 @@ and back, 28 steps in all. The profile lasts 112 clocks (about 28 us in range A)
 low dither_en returns both arrays to code 0 at the next clock. A low en stops the clock and resets
 the controller at once.
 
-Each array code n changes the ramp current by n units of about 40 nA. The period is
+Each array code n changes the ramp current by n units of about 44 nA. The period is
 
     T = 2·C·R_w·(I_lad / I_osc) + 4·t_d
 
@@ -81,139 +81,96 @@ comparator delays t_d do not scale with the current.
 Electrical characteristics
 --------------------------
 
-All figures come from the ``signoff run`` of the circuit at commit 16e9a4f (later commits change
-documents, the reasons in signoff/pending and make prerequisites only), with the timing core and both steering arrays simulated from their
-extracted layouts and every other cell from its schematic with estimated wire loads. The typical
-column is tt (1.2 V, 25 C). The lowest and highest columns are over tt, ss_hot, ff_cold and ss_cold
-where the bench runs at every corner, and are empty where the specification asks for tt only.
+The table gives the worst figure of each row of the specification at each corner, from the
+``signoff run`` named in its first line. tt is 1.2 V and 25 C, ss_hot 1.08 V and 110 C with wcs
+passives, ff_cold 1.32 V and -20 C with bcs passives, and ss_cold 1.08 V and -20 C with wcs passives.
+The From column says what made the figure. Transistors means the whole oscillator in ngspice with
+the timing core and both steering arrays simulated from their extracted layouts and every other
+cell from its schematic with estimated wire loads. Model means the real-number model with
+parameters from block runs at the same corner. A row that runs at tt only is empty at the other
+corners, and rows with 30 mismatch samples give their worst sample.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Limit
-     - Typical
-     - Lowest
-     - Highest
-     - Bench
-   * - Centre frequency, range A, code 0
-     - 3.2 to 4.8 MHz
-     - 3.911
-     - 3.293 (ss_hot)
-     - 4.667 (ff_cold)
-     - freq_a
-   * - Centre frequency, range B, code 0
-     - 0.8 to 1.2 MHz
-     - 0.982
-     - 0.822 (ss_cold)
-     - 1.173 (ff_cold)
-     - freq_b
-   * - Deviation at code +7, range A
-     - 2.0 to 3.0%
-     - 2.56
-     - 2.42 (ss_hot)
-     - 2.68 (ff_cold)
-     - freq_a
-   * - Deviation at code -7, range A
-     - 2.0 to 3.0%
-     - 2.59
-     - 2.57 (ss_hot)
-     - 2.67 (ff_cold)
-     - freq_a
-   * - Deviation at code +7, range B
-     - 2.0 to 3.0%
-     - 2.67
-     - 2.59 (ss_hot)
-     - 2.79 (ff_cold)
-     - freq_b
-   * - Deviation at code -7, range B
-     - 2.0 to 3.0%
-     - 2.67
-     - 2.61 (ss_hot)
-     - 2.76 (ff_cold)
-     - freq_b
-   * - Step DNL, worst of 14 steps, 30 mismatch samples
-     - at most 0.5 LSB
-     - 
-     - 0.015 (ss_hot)
-     - 0.243 (ss_cold)
-     - dnl
-   * - Period jitter, range A, 1 sigma (estimate)
-     - at most 0.06%
-     - 0.067 (missed)
-     - 
-     - 
-     - jitter
-   * - Period jitter, range B, 1 sigma (estimate)
-     - at most 0.06%
-     - 0.065 (missed)
-     - 
-     - 
-     - jitter
-   * - Frequency change over 1.08 to 1.32 V, range A
-     - at most 1.0%
-     - 0.56
-     - 
-     - 
-     - supply
-   * - Supply current at 1.2 V, range A
-     - at most 200 uA
-     - 151.5
-     - 
-     - 
-     - supply
-   * - Frequency drift over -20 to 110 C, range A
-     - at most 3.0%
-     - 0.83
-     - 
-     - 
-     - tempco
-   * - Reference loop phase margin
-     - at least 60 deg
-     - 74.1
-     - 71.1 (ff_cold)
-     - 77.8 (ss_hot)
-     - ota
-   * - en to fourth rising clk_out edge, range A
-     - at most 5 us
-     - 2.92
-     - 2.39 (ff_cold)
-     - 3.55 (ss_hot)
-     - startup
-   * - First three periods after a range change
-     - at most 5% from settled
-     - 1.74
-     - 1.38 (ss_cold)
-     - 1.90 (ff_cold)
-     - range_step
-   * - First range-B period after a long range-A run with a leaking plate, 110 C
-     - at most 2%
-     - 
-     - 1.81 (ss_hot)
-     - 1.91 (ff_cold)
-     - plate_leak
+.. begin table from scripts/datasheet_table.py
+.. end table from scripts/datasheet_table.py
 
 The jitter figures are estimates from a .noise run, in which the comparators give 0.058% and the
-ramp current and ladder window together 0.034% in range A. The review of this release read
-comparator delays of about 3.4 ns (comp_hi) and 6.5 ns (comp_lo) at tt, from cell-level schematic
-runs with ideal bias, longer than the first budget for comp_lo because the comparators are sized
-for matching (doc/design_review.rst, R6-1). After en and after a change to range A the
-frequency settles over about 13 periods, as the C_B plate's reference settles, and reads up to about
-1.3% off in the first of them. The reference current reads 1.3 to 1.5% below Vref/R_ref over the
-corners (ota). The centre frequency does not depend on it, because R_ref cancels.
+ramp current and ladder window together 0.034% in range A. They miss the 0.06% of the
+specification after three recorded attempts (doc/attempts.rst). After en and after a change to
+range A the frequency settles over about 13 periods, as the C_B plate's reference settles, and reads
+up to about 1.3% off in the first of them. The reference current reads 1.3 to 1.5% below
+Vref/R_ref over the corners (ota). The centre frequency does not depend on it, because R_ref
+cancels.
 
-Typical profile
----------------
+Emission
+--------
+
+With step32 high the profile lasts 896 clocks, about 230 us in range A at tt, which is longer than
+the response of a 9 kHz receiver filter. The receiver then sees the turnarounds of the triangle
+rather than a flat spread, and the fundamental's peak reading falls by about 8 dB at tt. The figure
+is computed from six profiles of the model's clock at each corner's own centre frequency and
+deviation, through a Gaussian filter of 9 kHz at its -6 dB points (CISPR 16-1-1, band B) and a peak
+detector that takes the largest envelope over every tuning and over the record, less 208 us at each
+end. The unmodulated tone of the same amplitude reads 0 dB.
+
+The reading is met at tt and ff_cold and missed at ss_hot and ss_cold, whose clocks run near 3.3 MHz.
+A slower clock dwells longer on each step while its deviation in Hz shrinks, and at 3.3 MHz an
+ideal clock on this profile reads 7.25 dB even at the 3.0% ceiling of the deviation rows. You can
+expect less reduction on parts at the slow process corner unless the centre frequency is trimmed.
+With step32 low the profile repeats at about 36 kHz, the spectrum splits into resolved lines, and
+the reduction is only about 5 dB.
+
+.. image:: spectrum_tt.png
+   :alt: Peak reading of the fundamental against receiver tuning, range A at tt
+
+The plot gives the peak reading against the receiver's tuning at tt (``make datasheet-plots``, model
+bench at tt, drawn by ``measure/plot_datasheet.py``).
+
+Model
+-----
+
+The real-number model (``model/osc_model.sv``) computes each period from the window, the ramp
+capacitance of each range, the charge and discharge currents of every code and the turn delays of
+both comparators, all taken from DC, AC and short transient runs of the blocks at the corner. Its
+centre frequency agrees with a transient of the whole oscillator within the 2% of the specification
+at every corner (model_agreement_a and model_agreement_b in the table). The controller's testbench
+(``tb/model_ctrl_tb.sv``) clocks the controller from the model and checks the code sequence and the
+period of every step in both step lengths and after en and dither_en changes, with the parameters of
+the model bench at tt (``tb/model_params_tt.txt``).
+
+Controller
+----------
+
+The controller is 123 cells of the kit's standard-cell library, routed by the stock OpenROAD flow
+with its clock constrained at 100 ns, more than twice as fast as the fastest clk_out at any corner
+and code. ``doc/flow.rst`` gives its settings and the table gives its slacks.
+
+Typical curves
+--------------
+
+.. image:: freq_code.png
+   :alt: Frequency of each code in range A at the four corners
+
+Frequency of each code in range A at every corner, the mean of the steps that hold each code in one
+profile of the model's clock at 32 clocks per step (``make datasheet-plots``, model bench at every
+corner, drawn by ``measure/plot_datasheet.py``).
 
 .. image:: profile_tt.png
    :alt: Mean frequency of each step of one profile at tt
 
-The plot shows the mean frequency of each of the 28 scored steps in range A at tt with 4 clocks per
-step (``signoff run`` of commit 16e9a4f, profile, tt, extracted core). It is made by ``measure/plot_profile.py`` from the
-profile's step table (``make profile-plot``).
+Mean frequency of each of the 28 scored steps in range A at tt with 4 clocks per step, on
+transistors (``signoff run`` of commit 16e9a4f, profile, tt, extracted core, before the units were
+raised by 5.7%). It is made by ``measure/plot_profile.py`` from the profile's step table (``make
+profile-plot``).
 
-Not yet characterised
----------------------
-The emission reduction and the model agreement wait for the real-number model, and the controller
-has not been through the digital flow. ``signoff/pending`` lists every open item, and
-doc/crossings.rst gives the figures at the crossings of the corners.
+.. image:: startup_tt.png
+   :alt: en, clk_out and the ramp during start-up at tt
+
+Start-up from en in range A at tt (``make datasheet-plots``, startup bench at tt, transistors). The
+first ramp runs in range B, so the first period is long, and range A follows from the second charge
+ramp.
+
+.. image:: layout_core.png
+   :alt: Drawn timing core
+
+The drawn timing core, with C_A in the middle two rows, C_B around it and a ring of dummies (``make
+layout-plot``).

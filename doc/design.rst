@@ -48,7 +48,9 @@ a pair of minimum switches. The sink units follow an NMOS diode of 33 unit finge
 of ``pbias`` feeds. The source units follow a PMOS diode of 32 unit fingers, which a 33-finger NMOS
 copy of the sink diode feeds through a cascode. The cascode's gate replica sits on unit-density
 fingers, so the copy's drain stays 26 to 59 mV above the sink diode's gate over corners, supply and
-temperature, and both arrays follow one current. With a 33-finger source diode each unit was 0.37% to 0.41% of I_osc
+temperature, and both arrays follow one current. The PMOS feed is 0.96 um by 2 um, which sets each
+unit near 44 nA, 0.434% (sink) and 0.436% (source) of I_osc at tt (``signoff sim`` dnl, tt, without
+mismatch). With a 33-finger source diode each unit was 0.37% to 0.41% of I_osc
 in DC runs of the core and arrays at the tt and ff process corners over -20 to 110 C and 1.08 to
 1.32 V, but the source step read 3% below the sink step, so the source diode has one finger fewer.
 Without the cascode the copy's drain follows the supply, and code +7 then reads below 2.5% at

@@ -16,7 +16,7 @@ from measure.waves import (InputMissing, MeasureError, crossings, print_figures,
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = {name: os.path.join(ROOT, "benches", f"model_{name}.sp") for name in ("dc", "tran", "delay")}
-MODEL_SOURCES = ["model/model_run.sv", "model/osc_model.sv", "rtl/ctrl.sv"]
+MODEL_SOURCES = ["model/model_run.sv", "model/dither_model.sv", "model/osc_model.sv", "rtl/ctrl.sv"]
 
 DIRECTIONS = ("charge", "discharge")
 ARRAYS = ("src", "snk")
@@ -31,6 +31,8 @@ MEASURED_A = 4
 MEASURED_B = 2
 
 # Profile periods of the model's clock read by the spectrum
+# The receiver is a Gaussian filter of 9 kHz at its -6 dB points and a peak detector, which reads
+# the six profiles less 208 us at each end (measure/spectrum.py).
 PROFILES = 6
 
 

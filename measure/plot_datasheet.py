@@ -36,12 +36,23 @@ def code_frequencies(edges):
                             for code in codes])
 
 
-def plot_codes(folder, output):
+def new_axis():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    return plt.subplots(figsize=(6, 3.6), dpi=100)
+
+
+def save(figure, axis, output, **legend):
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, **legend)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def plot_codes(folder, output):
+    figure, axis = new_axis()
     for corner in CORNERS:
         path = os.path.join(folder, corner, "model_edges.txt")
         progress(f"plot: reading {path}")
@@ -50,39 +61,25 @@ def plot_codes(folder, output):
     axis.set_xlabel("code (source positive, sink negative)")
     axis.set_ylabel("frequency (MHz)")
     axis.set_title("Range A, frequency against code (model)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8, loc="upper left")
-    figure.tight_layout()
-    figure.savefig(output)
+    save(figure, axis, output, loc="upper left")
 
 
 def plot_spectrum(folder, output):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     path = os.path.join(folder, "tt", "model_edges.txt")
     progress(f"plot: reading {path}")
     edges = spectrum.read_edges(path)
     tunings, levels = spectrum.tuning_sweep(edges)
     reading = spectrum.peak_reduction_db(edges)
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axis = new_axis()
     axis.plot(tunings / 1e6, levels, label="dithered, 32 clocks a step")
     axis.axhline(0.0, color="black", linewidth=0.8, linestyle="--", label="unmodulated tone")
     axis.set_xlabel("receiver tuning (MHz)")
     axis.set_ylabel("peak reading (dB)")
     axis.set_title(f"Range A at tt, 9 kHz RBW, peak detector (model): {reading:.2f} dB below")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
+    save(figure, axis, output)
 
 
 def plot_startup(path, output):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     progress(f"plot: reading {path}")
     table = read_table(path, ["time", "en", "clk_out", "xdut.ramp"])
     time = table["time"] * 1e6
@@ -92,17 +89,14 @@ def plot_startup(path, output):
     enable = crossings(table["time"], table["en"], vdd / 2, rising=True)
     if len(enable) != 1:
         raise MeasureError(f"{path}: en rises {len(enable)} times, need once")
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axis = new_axis()
     axis.plot(time, table["en"], label="en", linewidth=0.8)
     axis.plot(time, table["clk_out"], label="clk_out", linewidth=0.8)
     axis.plot(time, table["xdut.ramp"], label="ramp", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
     axis.set_title("Start-up from en, range A, tt (extracted core)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8, loc="center right")
-    figure.tight_layout()
-    figure.savefig(output)
+    save(figure, axis, output, loc="center right")
 
 
 def main():

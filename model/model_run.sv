@@ -18,19 +18,12 @@ module model_run;
     logic       clk_out;
     logic       tick;
 
-    osc_model oscillator (
+    dither_model clocked (
         .en(en),
         .range(range),
-        .src(src),
-        .snk(snk),
-        .clk_out(clk_out)
-    );
-
-    ctrl controller (
-        .clk(clk_out),
-        .en(en),
         .step32(step32),
         .dither_en(dither_en),
+        .clk_out(clk_out),
         .src(src),
         .snk(snk),
         .tick(tick)

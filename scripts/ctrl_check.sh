@@ -57,7 +57,7 @@ run_bench ctrl_tb failures "" "$root/rtl/ctrl.sv"
 failures="$result"
 
 run_bench model_ctrl_tb failures "+params=$root/tb/model_params_tt.txt" \
-    "$root/model/osc_model.sv" "$root/rtl/ctrl.sv"
+    "$root/model/dither_model.sv" "$root/model/osc_model.sv" "$root/rtl/ctrl.sv"
 failures=$((failures + result))
 
 run_bench ctrl_reset_tb unknown_outputs "" "$root/rtl/ctrl.sv"

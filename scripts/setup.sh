@@ -13,10 +13,11 @@ apt-get update -q > /dev/null
 apt-get install -y -q make patch git python3-venv > /dev/null
 
 # Check the tools that come with the machine
-# ngspice with Icarus support for d_cosim, Icarus Verilog 13, signoff and the IHP kit have no
-# Debian package of that version, so a machine without them is refused here.
+# ngspice with Icarus support for d_cosim, Icarus Verilog 13, signoff, the IHP kit, Yosys with
+# read_slang, OpenROAD and the OpenROAD flow scripts have no Debian package of that version, so a
+# machine without them is refused here.
 echo "setup: checking the simulation tools"
-for tool in ngspice iverilog vvp signoff python3; do
+for tool in ngspice iverilog vvp signoff python3 yosys openroad klayout; do
     if ! command -v "$tool" > /dev/null; then
         echo "setup: $tool not found" >&2
         exit 1
@@ -24,6 +25,10 @@ for tool in ngspice iverilog vvp signoff python3; do
 done
 if [ ! -f /usr/local/lib/ngspice/ivlng.so ] && [ ! -f /usr/lib/ngspice/ivlng.so ]; then
     echo "setup: ngspice has no ivlng.so for d_cosim" >&2
+    exit 1
+fi
+if [ ! -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ]; then
+    echo "setup: OpenROAD flow scripts not found under ${FLOW_HOME:-/opt/orfs/flow}" >&2
     exit 1
 fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models" ]; then

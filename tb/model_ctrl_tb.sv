@@ -19,19 +19,12 @@ module model_ctrl_tb;
     logic       clk_out;
     logic       tick;
 
-    osc_model dut (
+    dither_model clocked (
         .en(en),
         .range(range),
-        .src(src),
-        .snk(snk),
-        .clk_out(clk_out)
-    );
-
-    ctrl controller (
-        .clk(clk_out),
-        .en(en),
         .step32(step32),
         .dither_en(dither_en),
+        .clk_out(clk_out),
         .src(src),
         .snk(snk),
         .tick(tick)
@@ -46,13 +39,13 @@ module model_ctrl_tb;
 
     // Period from the equation of the parameter file
     function automatic real charge_current(input int src_code, input int snk_code);
-        return dut.charge_src[src_code] + dut.charge_snk[snk_code]
-               - (dut.charge_src[0] + dut.charge_snk[0]) / 2.0;
+        return clocked.oscillator.charge_src[src_code] + clocked.oscillator.charge_snk[snk_code]
+               - (clocked.oscillator.charge_src[0] + clocked.oscillator.charge_snk[0]) / 2.0;
     endfunction
 
     function automatic real discharge_current(input int src_code, input int snk_code);
-        return dut.discharge_src[src_code] + dut.discharge_snk[snk_code]
-               - (dut.discharge_src[0] + dut.discharge_snk[0]) / 2.0;
+        return clocked.oscillator.discharge_src[src_code] + clocked.oscillator.discharge_snk[snk_code]
+               - (clocked.oscillator.discharge_src[0] + clocked.oscillator.discharge_snk[0]) / 2.0;
     endfunction
 
     function automatic real expected_period(input int src_code, input int snk_code,
@@ -66,12 +59,12 @@ module model_ctrl_tb;
 
         charge = charge_current(src_code, snk_code);
         discharge = discharge_current(src_code, snk_code);
-        cap = range_b ? dut.cap_b : dut.cap_a;
-        delay_hi = range_b ? dut.delay_hi_b + dut.overdrive_hi_b * cap / charge
-                           : dut.delay_hi_a + dut.overdrive_hi_a * cap / charge;
-        delay_lo = range_b ? dut.delay_lo_b + dut.overdrive_lo_b * cap / discharge
-                           : dut.delay_lo_a + dut.overdrive_lo_a * cap / discharge;
-        window = dut.v_high - dut.v_low;
+        cap = range_b ? clocked.oscillator.cap_b : clocked.oscillator.cap_a;
+        delay_hi = range_b ? clocked.oscillator.delay_hi_b + clocked.oscillator.overdrive_hi_b * cap / charge
+                           : clocked.oscillator.delay_hi_a + clocked.oscillator.overdrive_hi_a * cap / charge;
+        delay_lo = range_b ? clocked.oscillator.delay_lo_b + clocked.oscillator.overdrive_lo_b * cap / discharge
+                           : clocked.oscillator.delay_lo_a + clocked.oscillator.overdrive_lo_a * cap / discharge;
+        window = clocked.oscillator.v_high - clocked.oscillator.v_low;
         return (window * cap / charge + delay_hi + delay_lo * discharge / charge
                 + window * cap / discharge + delay_lo + delay_hi * charge / discharge) * SECOND;
     endfunction
@@ -145,8 +138,8 @@ module model_ctrl_tb;
                 fail($sformatf("src %b snk %b, expected %0d and %0d after %0d edges", src, snk,
                                want_src, want_snk, run_edges));
             end
-            if (dut.range_q !== range_taken)
-                fail($sformatf("range_q %b, expected %b", dut.range_q, range_taken));
+            if (clocked.oscillator.range_q !== range_taken)
+                fail($sformatf("range_q %b, expected %b", clocked.oscillator.range_q, range_taken));
 
             // A step opens at a restart or a code change and must last one step length
             if (run_edges == 0) begin
@@ -281,8 +274,8 @@ module model_ctrl_tb;
         start = $realtime;
         @(negedge clk_out or negedge en);
         if (en === 1'b1) begin
-            expected = (dut.cap_b * dut.v_high / charge_current(0, 0) + dut.delay_hi_b
-                        + dut.overdrive_hi_b * dut.cap_b / charge_current(0, 0)) * SECOND;
+            expected = (clocked.oscillator.cap_b * clocked.oscillator.v_high / charge_current(0, 0) + clocked.oscillator.delay_hi_b
+                        + clocked.oscillator.overdrive_hi_b * clocked.oscillator.cap_b / charge_current(0, 0)) * SECOND;
             first_ramps++;
             if (($realtime - start) / expected - 1.0 > TOLERANCE ||
                 1.0 - ($realtime - start) / expected > TOLERANCE)
@@ -332,12 +325,12 @@ module model_ctrl_tb;
         clock_edge(1'b0);
         #20 en = 1'b0;
         #50;
-        if (clk_out !== 1'b1 || src !== 3'd0 || snk !== 3'd0 || dut.ramp != 0.0 ||
-            dut.range_q !== 1'b1)
+        if (clk_out !== 1'b1 || src !== 3'd0 || snk !== 3'd0 || clocked.oscillator.ramp != 0.0 ||
+            clocked.oscillator.range_q !== 1'b1)
             fail($sformatf("en low holds clk_out %b src %b snk %b ramp %g V range_q %b", clk_out,
-                           src, snk, dut.ramp, dut.range_q));
+                           src, snk, clocked.oscillator.ramp, clocked.oscillator.range_q));
         $display("model_ctrl_tb: %-30s clk_out %b, codes %0d %0d, ramp %g V", label, clk_out, src,
-                 snk, dut.ramp);
+                 snk, clocked.oscillator.ramp);
     endtask
 
     // Change a pin just after a falling edge, away from the rising edge that samples it
@@ -355,7 +348,7 @@ module model_ctrl_tb;
         // stands still while en is low.
         #1 en = 1'b0;
         dither_en = 1'b1;
-        wait (dut.loaded);
+        wait (clocked.oscillator.loaded);
         #100 en = 1'b1;
         checking = 1'b1;
         run(3 * CYCLE * 4 + 50, "step32 low, range A");

@@ -11,7 +11,8 @@ import unittest
 from tests.support import ROOT
 
 CASES = os.path.join(ROOT, "tests", "cases")
-SOURCES = [os.path.join(ROOT, "model", "osc_model.sv"), os.path.join(ROOT, "model", "model_run.sv"),
+SOURCES = [os.path.join(ROOT, "model", "osc_model.sv"), os.path.join(ROOT, "model", "dither_model.sv"),
+           os.path.join(ROOT, "model", "model_run.sv"),
            os.path.join(ROOT, "rtl", "ctrl.sv")]
 PROFILE = 28 * 32
 TRIANGLE = list(range(8)) + list(range(6, 0, -1))

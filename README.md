@@ -113,8 +113,9 @@ of the same CI run (`make profile-plot PROFILE_CSV=...`).
 ## Getting started
 
 You need the tools that this machine provides and that no package installs: `signoff` (the
-project's sign-off), ngspice 45 with the `ivlng.so` bridge for d_cosim, Icarus Verilog 13 and the
-IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `scripts/setup.sh` installs the rest (make,
+project's sign-off), ngspice 45 with the `ivlng.so` bridge for d_cosim, Icarus Verilog 13, Yosys
+with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`), KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `scripts/setup.sh` installs the rest (make,
 patch, git and a Python environment in `build/venv` with NumPy and matplotlib) and refuses a
 machine that lacks one of those tools.
 
@@ -152,6 +153,10 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand
 | `kit-rules` | the own checks of LU.b and of the spacing beside wide lines on the drawn cells |
 | `crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI |
 | `mismatch` | freq_a with 8 fixed seeds at ss_hot and ff_cold, outside CI |
+| `flow` | takes the controller through the stock OpenROAD flow to a routed block and prints its violations and slacks |
+| `model-runs` | the model bench at every corner and the start-up bench at tt, into `build/plots/` |
+| `datasheet-plots` | rewrites `doc/freq_code.png`, `doc/spectrum_tt.png` and `doc/startup_tt.png` from those runs |
+| `model-params` | rewrites `tb/model_params_tt.txt`, the model testbench's parameters, from the model run at tt |
 | `signoff` | the whole `signoff run` of the models configuration |
 
 ## Files
@@ -160,9 +165,11 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the oscillator (`osc.sp`) and the top level (`crane_dither.sp`) |
 | `rtl/` | the controller and its d_cosim wrapper |
-| `tb/` | the controller's testbenches |
+| `model/` | the real-number model of the oscillator and the run driver of the model bench |
+| `tb/` | the controller's testbenches, one of them around the model |
+| `flow/` | the flow settings, constraints and timing script of the controller |
 | `layout/` | the klayout.db script that draws the timing core and both arrays, and its plot |
-| `scripts/` | set-up, the ladder netlist writer and the crossings configuration |
+| `scripts/` | set-up, the flow script, the ladder netlist writer, the datasheet table writer and the crossings configuration |
 | `make/` | the make targets of each part |
 | `benches/` | ngspice decks of the sign-off benches and the blocks' own runs |
 | `measure/` | the code that turns waveforms into figures |
