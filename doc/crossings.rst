@@ -8,7 +8,7 @@ against the opposite passive corner at both temperature ends and 1.08 V. They ar
 CI, by ``make crossings``, which runs the shortest bench of each block (ota for the reference,
 dnl without mismatch for the arrays and their bias, startup, freq_a and freq_b for the comparators,
 latch, core and ladder) through ``scripts/crossings.toml``. Every figure below comes from that run
-of the circuit at commit 5144abd, with the timing core and both arrays extracted from their layouts
+of the circuit at commit dfdff42, with the timing core and both arrays extracted from their layouts
 and every other cell from its schematic. Mismatch is not simulated.
 
 .. list-table::
@@ -31,29 +31,29 @@ and every other cell from its schematic. Mismatch is not simulated.
      - ff, wcs passives, -20 C, 1.08 V
      - ff, wcs passives, 110 C, 1.08 V
    * - fcenter_a (MHz)
-     - 3.361
-     - 4.570
-     - 4.599
-     - 4.529
-     - 4.501
-     - 3.370
+     - 3.360
+     - 4.569
+     - 4.598
+     - 4.527
+     - 4.500
+     - 3.369
      - 3.337
    * - dev A up (%)
-     - 2.51
-     - 2.52
-     - 2.57
-     - 2.47
-     - 2.42
-     - 3.14
-     - 2.55
+     - 2.66
+     - 2.66
+     - 2.71
+     - 2.62
+     - 2.56
+     - 3.28
+     - 2.68
    * - dev A down (%)
-     - 2.59
-     - 2.57
-     - 2.60
-     - 2.50
-     - 2.46
-     - 2.23
-     - 2.67
+     - 2.74
+     - 2.70
+     - 2.74
+     - 2.64
+     - 2.61
+     - 2.38
+     - 2.82
    * - fcenter_b (MHz)
      - 0.826
      - 1.176
@@ -63,21 +63,21 @@ and every other cell from its schematic. Mismatch is not simulated.
      - 0.838
      - 0.832
    * - dev B up (%)
-     - 2.64
-     - 2.64
-     - 2.70
-     - 2.60
-     - 2.56
-     - 2.79
-     - 2.69
-   * - dev B down (%)
-     - 2.62
-     - 2.66
-     - 2.70
-     - 2.60
-     - 2.58
-     - 2.77
+     - 2.80
+     - 2.78
+     - 2.84
+     - 2.76
      - 2.71
+     - 2.94
+     - 2.83
+   * - dev B down (%)
+     - 2.78
+     - 2.81
+     - 2.85
+     - 2.75
+     - 2.74
+     - 2.92
+     - 2.85
    * - OTA phase margin (deg)
      - 75.6
      - 72.9
@@ -95,24 +95,24 @@ and every other cell from its schematic. Mismatch is not simulated.
      - 1.35
      - 3.44
    * - source unit (%)
-     - 0.404
-     - 0.429
-     - 0.431
-     - 0.401
-     - 0.402
-     - 0.429
-     - 0.433
-   * - sink unit (%)
-     - 0.400
-     - 0.429
-     - 0.429
-     - 0.400
-     - 0.405
+     - 0.427
+     - 0.452
+     - 0.454
      - 0.424
-     - 0.433
+     - 0.426
+     - 0.452
+     - 0.456
+   * - sink unit (%)
+     - 0.423
+     - 0.453
+     - 0.453
+     - 0.423
+     - 0.429
+     - 0.448
+     - 0.456
 
 Every crossing meets its rows except one. At ff with wcs passives, -20 C and 1.08 V, the deviation
-of range A reads 3.14% up and 2.23% down, against 2.0 to 3.0%. There comp_hi trips once, about
+of range A reads 3.28% up and 2.38% down, against 2.0 to 3.0%. There comp_hi trips once, about
 0.1 us after en, before the ladder is up, so the range register takes range A with the ramp a few
 millivolts above ground. The refresh of the C_B plate then moves the plate's reference towards the
 settled one by only part of the difference each period, and code 0 is still about 3% slow at the

@@ -110,6 +110,29 @@ The plot is made by `layout/plot_layout.py` from the drawn core (`make layout-pl
 The profile plot is made by `measure/plot_profile.py` from the step table of the profile bench at tt
 of the same CI run (`make profile-plot PROFILE_CSV=...`).
 
+## Model and emission
+
+The real-number model (`model/osc_model.sv`) integrates the ramp between its thresholds at the
+charge and discharge currents of each code and turns it one comparator delay after each crossing.
+The controller is clocked by the model (`model/dither_model.sv`), so the model's clock follows the
+profile, the range pin and step32. The model bench (`measure/model.py`, bench `model`) lists the
+blocks that it simulates in `cell` and, at each corner, runs through the netlists that signoff
+gives it:
+
+- a DC and AC run (`benches/model_dc.sp`): V_H and V_L, the ramp currents of every code of both
+  arrays in both directions at three ramp levels, and the ramp capacitance of each range from AC
+  admittances with both comparators on the ramp,
+- a transient of the threshold path driven by triangles at each range's slopes of codes +7 and -7
+  (`benches/model_delay.sp`), for the turn delays,
+- whole transients of code 0 in both ranges (`benches/model_tran.sp`), for the agreement rows.
+
+It then writes `model_params.txt`, runs the model and the controller in Icarus Verilog for six
+profiles in range A at 32 clocks per step, and prints fcenter_error_a_pct, fcenter_error_b_pct and
+peak_reduction_db. No figure is typed in. The emission figure (`measure/spectrum.py`) passes the
+fundamental of the model's clock, as a unit phasor that turns once a clock, through a Gaussian
+filter of 9 kHz at its -6 dB points and a peak detector that takes the largest envelope over every
+tuning and over the six profiles, less 208 us at each end. The unmodulated tone reads 0 dB.
+
 ## Getting started
 
 You need the tools that this machine provides and that no package installs: `signoff` (the
