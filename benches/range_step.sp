@@ -24,6 +24,10 @@ rh1 vdd half 1meg
 rh2 half 0 1meg
 
 .include $ROOT/benches/transient_options.sp
+
+* Start the operating point from the disabled state, with the bias lines off
+* At ss_cold the operating point failed without these, in gmin and source stepping alike.
+.nodeset v(xdut.xbias.pbf)={vdd} v(xdut.vsrc)={vdd} v(xdut.vsnk)=0
 .save v(clk_out) v(half)
 
 .control

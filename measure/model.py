@@ -109,11 +109,14 @@ def ramp_capacitance(folder, name):
 
 
 def clock_frequency(time, clock, vdd, measured, name):
-    """Mean frequency of the last measured periods of a clock waveform."""
+    """Mean frequency of the last periods of a clock waveform, at most measured of them."""
+    # The first edge ends the range-B ramp after en and is never counted. A clock far off its
+    # range gives fewer periods, and is still measured, so that the agreement row reads it.
     edges = crossings(time, clock, vdd / 2, rising=True)
-    if len(edges) < measured + 2:
-        raise MeasureError(f"{name}: {len(edges)} rising edges, need {measured + 2}")
-    return measured / (edges[-1] - edges[-1 - measured])
+    if len(edges) < 3:
+        raise MeasureError(f"{name}: {len(edges)} rising edges, need at least 3")
+    counted = min(measured, len(edges) - 2)
+    return counted / (edges[-1] - edges[-1 - counted])
 
 
 def agreement_pct(model, transistors):

@@ -101,9 +101,18 @@ class ClockTest(unittest.TestCase):
         clock = np.concatenate([slow, fast])
         self.assertAlmostEqual(model.clock_frequency(time, clock, 1.2, 8, "test") / 4e6, 1.0, places=6)
 
+    def test_few_edges(self):
+        print("model: a clock far off its range is measured over the periods it has")
+        slow_time, slow = square_clock(2e6, 1)
+        fast_time, fast = square_clock(1e6, 3)
+        time = np.concatenate([slow_time, slow_time[-1] + 1 / 40e6 + fast_time])
+        clock = np.concatenate([slow, fast])
+        self.assertAlmostEqual(model.clock_frequency(time, clock, 1.2, 8, "test") / 1e6, 1.0,
+                               places=6)
+
     def test_too_few_edges(self):
-        print("model: a clock with too few edges fails")
-        time, clock = square_clock(4e6, 5)
+        print("model: a clock with fewer than three rising edges fails")
+        time, clock = square_clock(4e6, 2)
         with self.assertRaises(MeasureError):
             model.clock_frequency(time, clock, 1.2, 8, "test")
 
