@@ -200,3 +200,33 @@ AC runs of the ramp held exactly at V_L and V_H read C_A between 2.95 and 3.70 p
 to 15 uS of conductance, because a comparator biased at its trip point shows its gain. The levels
 now lie a tenth of the window and more inside the thresholds, where C_A reads 3.47 to 3.49 pF.
 
+Operating point of startup and range_step at ss_cold
+----------------------------------------------------
+After the sink unit feed was widened from 0.9 to 0.96 um, the operating points of the startup and
+range_step benches failed at ss_cold in gmin and in source stepping, with the solver pointing at
+vref, and CI gave those rows no value. Both benches start from en low, where the reference is off.
+They now give nodesets of that state (the filtered gate line and the source unit line at vdd, the
+sink unit line at ground), and both run at every corner (``signoff sim`` startup and range_step).
+
+Model fault
+-----------
+The first planted fault for the model halved the source feed copy in the bias cell, which the model
+bench's DC run sees, and the emission reading at tt fell from 8.13 to 5.56 dB. signoff cannot judge
+it, because emi_reduction already fails at ss_hot and ss_cold without the fault. A fault is caught
+only when a row goes from pass to fail, and a bench that stops with an error under the fault does
+not count. The fault is now a slip in the latch that the bench's block runs do not see, because
+they drive the plate switch themselves, while its code-0 transients do: the plate switch taken from
+the range register's Q instead of QN. The code-0 measurement also reads a clock far off its range
+over the periods that it has, where it first stopped with too few edges. model_agreement_a then
+reads 299% at tt (``signoff sim`` model with the patch applied to a copy).
+
+Run time of the profile bench
+-----------------------------
+The profile bench runs 48 us of the whole oscillator with the controller in d_cosim, so that ss_hot
+reaches 28 scored steps, and its steps are held to 0.5 ns against the timestep failures at vref. It
+took 26 minutes at ff_cold on an otherwise quiet machine (``signoff sim`` profile), far beyond the
+3 minutes of the first budget, and in CI, beside every other bench, it passed its 30-minute time-out
+at ff_cold. Copies of that run with steps of at most 1 ns and 2 ns had not finished after 16
+minutes and were stopped. The models configuration now sets patience to 2, which doubles every
+time-out.
+
