@@ -91,6 +91,252 @@ parameters from block runs at the same corner. A row that runs at tt only is emp
 corners, and rows with 30 mismatch samples give their worst sample.
 
 .. begin table from scripts/datasheet_table.py
+.. Written from the signoff run of commit 582a759 in CI on a clean clone; rerun the script rather than edit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - From
+     - Bench
+   * - Profile steps in the commanded direction, range A, 4 clocks per step
+     - at least 28
+     - 28
+     - 
+     - 
+     - 
+     - transistors
+     - profile
+   * - Profile steps in the commanded direction at every corner
+     - at least 28
+     - 28
+     - 28
+     - 28
+     - 28
+     - transistors
+     - profile
+   * - Centre frequency, range A, code 0
+     - 3.2 to 4.8 MHz
+     - 3.911
+     - 3.293
+     - 4.667
+     - 3.313
+     - transistors
+     - freq_a
+   * - Centre frequency, range B, code 0
+     - 0.8 to 1.2 MHz
+     - 0.982
+     - 0.827
+     - 1.173
+     - 0.822
+     - transistors
+     - freq_b
+   * - Peak deviation at code +7, range A
+     - 2 to 3 %
+     - 2.704
+     - 2.563
+     - 2.823
+     - 2.614
+     - transistors
+     - freq_a
+   * - Peak deviation at code -7, range A
+     - 2 to 3 %
+     - 2.743
+     - 2.721
+     - 2.812
+     - 2.728
+     - transistors
+     - freq_a
+   * - Peak deviation at code +7, range B
+     - 2 to 3 %
+     - 2.827
+     - 2.739
+     - 2.939
+     - 2.774
+     - transistors
+     - freq_b
+   * - Peak deviation at code -7, range B
+     - 2 to 3 %
+     - 2.819
+     - 2.762
+     - 2.909
+     - 2.769
+     - transistors
+     - freq_b
+   * - Steering-array step DNL, worst of 14 steps
+     - at most 0.5 LSB
+     - 0.204
+     - 0.166
+     - 0.226
+     - 0.24
+     - transistors
+     - dnl
+   * - Steering-array steps against the commanded direction
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors
+     - dnl
+   * - RMS period jitter, range A (estimate from .noise)
+     - at most 0.06 %
+     - 0.067
+     - 
+     - 
+     - 
+     - estimate from .noise
+     - jitter
+   * - RMS period jitter, range B (estimate from .noise)
+     - at most 0.06 %
+     - 0.065
+     - 
+     - 
+     - 
+     - estimate from .noise
+     - jitter
+   * - RMS period jitter, range A, stretch (estimate from .noise)
+     - at most 0.03 %
+     - 0.067
+     - 
+     - 
+     - 
+     - estimate from .noise
+     - jitter
+   * - RMS period jitter, range B, stretch (estimate from .noise)
+     - at most 0.03 %
+     - 0.065
+     - 
+     - 
+     - 
+     - estimate from .noise
+     - jitter
+   * - Frequency change over 1.08 to 1.32 V, range A
+     - at most 1 %
+     - 0.565
+     - 
+     - 
+     - 
+     - transistors
+     - supply
+   * - Supply current at 1.2 V, range A
+     - at most 200 uA
+     - 151.7
+     - 
+     - 
+     - 
+     - transistors
+     - supply
+   * - Centre-frequency drift over -20 to 110 C, range A, stretch
+     - at most 3 %
+     - 0.831
+     - 
+     - 
+     - 
+     - transistors
+     - tempco
+   * - Reference loop phase margin
+     - at least 60 deg
+     - 74.15
+     - 77.82
+     - 71.12
+     - 76.43
+     - transistors
+     - ota
+   * - Enable to fourth output rising edge, range A
+     - at most 5 us
+     - 2.918
+     - 3.547
+     - 2.393
+     - 3.518
+     - transistors
+     - startup
+   * - Fundamental peak below the unmodulated tone, 9 kHz RBW, range A, 32 clocks per step (model)
+     - at least 8 dB
+     - 8.13
+     - 6.735
+     - 9.492
+     - 6.82
+     - model
+     - model
+   * - Model against transistors, centre frequency, range A
+     - at most 2 %
+     - 0.169
+     - 0.392
+     - 0.174
+     - 0.232
+     - model against transistors
+     - model
+   * - Model against transistors, centre frequency, range B
+     - at most 2 %
+     - 0.26
+     - 0.338
+     - 0.251
+     - 0.245
+     - model against transistors
+     - model
+   * - Controller bench failures
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - Icarus Verilog
+     - ctrl
+   * - Controller outputs unknown after reset (Icarus)
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - Icarus Verilog
+     - ctrl
+   * - Controller routing violations
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - OpenROAD flow
+     - flow
+   * - Controller setup slack, slow corner, 5% derate
+     - at least 0 ns
+     - 8.273
+     - 
+     - 
+     - 
+     - OpenROAD flow
+     - flow
+   * - Controller hold slack, slow corner, 5% derate
+     - at least 0 ns
+     - 0.567
+     - 
+     - 
+     - 
+     - OpenROAD flow
+     - flow
+   * - Controller setup slack, fast corner, 5% derate
+     - at least 0 ns
+     - 9.273
+     - 
+     - 
+     - 
+     - OpenROAD flow
+     - flow
+   * - Controller hold slack, fast corner, 5% derate
+     - at least 0 ns
+     - 0.205
+     - 
+     - 
+     - 
+     - OpenROAD flow
+     - flow
+
 .. end table from scripts/datasheet_table.py
 
 The jitter figures are estimates from a .noise run, in which the comparators give 0.058% and the
@@ -122,8 +368,8 @@ the reduction is only about 5 dB.
 .. image:: spectrum_tt.png
    :alt: Peak reading of the fundamental against receiver tuning, range A at tt
 
-The plot gives the peak reading against the receiver's tuning at tt (``make datasheet-plots``, model
-bench at tt, drawn by ``measure/plot_datasheet.py``).
+The plot gives the peak reading against the receiver's tuning at tt (``make datasheet-plots`` on the
+circuit of commit dfdff42, model bench at tt, drawn by ``measure/plot_datasheet.py``).
 
 Model
 -----
@@ -151,21 +397,21 @@ Typical curves
    :alt: Frequency of each code in range A at the four corners
 
 Frequency of each code in range A at every corner, the mean of the steps that hold each code in one
-profile of the model's clock at 32 clocks per step (``make datasheet-plots``, model bench at every
-corner, drawn by ``measure/plot_datasheet.py``).
+profile of the model's clock at 32 clocks per step (``make datasheet-plots`` on the circuit of commit
+dfdff42, model bench at every corner, drawn by ``measure/plot_datasheet.py``).
 
 .. image:: profile_tt.png
    :alt: Mean frequency of each step of one profile at tt
 
 Mean frequency of each of the 28 scored steps in range A at tt with 4 clocks per step, on
-transistors (``signoff run`` of commit 16e9a4f, profile, tt, extracted core, before the units were
-raised by 5.7%). It is made by ``measure/plot_profile.py`` from the profile's step table (``make
-profile-plot``).
+transistors (``signoff run`` of commit 582a759, profile, tt, extracted core). It is made by
+``measure/plot_profile.py`` from the profile's step table (``make profile-plot``).
 
 .. image:: startup_tt.png
    :alt: en, clk_out and the ramp during start-up at tt
 
-Start-up from en in range A at tt (``make datasheet-plots``, startup bench at tt, transistors). The
+Start-up from en in range A at tt (``make datasheet-plots`` on the circuit of commit dfdff42,
+startup bench at tt, transistors). The
 first ramp runs in range B, so the first period is long, and range A follows from the second charge
 ramp.
 

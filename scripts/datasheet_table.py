@@ -56,7 +56,11 @@ def read_values(path):
                 value = number(entry["value"])
             except (TypeError, ValueError):
                 raise ValueError(f"{path}:{line}: value {entry['value']!r} is not a number") from None
-            values.setdefault(entry["row"], {}).setdefault(entry["where"], []).append(float(entry["value"]))
+            # A mismatch sample or a temperature of its own follows the corner's name
+            where = (entry["where"] or "").split()
+            if not where:
+                raise ValueError(f"{path}:{line}: no corner")
+            values.setdefault(entry["row"], {}).setdefault(where[0], []).append(float(entry["value"]))
     return values
 
 
@@ -92,7 +96,8 @@ def table(limits, values, run):
         if not any(cells):
             raise ValueError(f"row {name} has no figure at {', '.join(CORNERS)}")
         bench = row["figure"].split(".")[0]
-        source = SOURCES.get(name, FLOW_SOURCE if bench == "flow" else TRANSISTORS)
+        source = SOURCES.get(name.removesuffix("_stretch"),
+                             FLOW_SOURCE if bench == "flow" else TRANSISTORS)
         lines.append(f"   * - {row.get('about', name)}")
         lines.append(f"     - {limit_text(row)}")
         lines += [f"     - {cell}" for cell in cells]

@@ -42,6 +42,7 @@ class TableTest(unittest.TestCase):
         self.assertIn("     - model", block)
         self.assertIn("     - estimate from .noise", block)
         self.assertIn("3.2 to 4.8 MHz", block)
+        self.assertIn("   * - Step DNL\n     - at most 0.5 LSB\n     - 0.21\n     - 0.02\n", block)
         text = f"Intro\n\n{datasheet_table.BEGIN}\nstale rows\n{datasheet_table.END}\n\nAfter\n"
         rewritten = datasheet_table.replace_block(text, block)
         self.assertNotIn("stale rows", rewritten)

@@ -20,3 +20,11 @@ figure = "model.peak_reduction_db"
 about = "Fundamental peak below the unmodulated tone"
 unit = "dB"
 min = 8
+
+[[spec]]
+name = "dnl"
+figure = "dnl.dnl_max_lsb"
+about = "Step DNL"
+unit = "LSB"
+max = 0.5
+samples = 30

@@ -52,11 +52,13 @@ extracted layouts. The design is described in [doc/design.rst](doc/design.rst), 
 
 ## Results
 
-Every figure below comes from the `signoff run` of the circuit at commit 16e9a4f (later commits
-change documents, the reasons in signoff/pending and make prerequisites only), with the timing core, steer_src and steer_snk simulated from
-their extracted layouts and every other cell from its schematic with estimated wire loads. The
-bench named is a bench of that run. The corners are tt (1.2 V, 25 C), ss_hot, ff_cold and ss_cold,
-and where a row holds at every corner, the range over the four corners is given.
+Every figure below comes from the `signoff run` of the circuit at commit 582a759, run by `.ci/run`
+on a clean clone (later commits change documents, the datasheet table writer and its tests only).
+The timing core, steer_src and steer_snk are simulated from their extracted layouts and every other
+cell from its schematic with estimated wire loads. The bench named is a bench of that run. The
+corners are tt (1.2 V, 25 C), ss_hot, ff_cold and ss_cold, and where a row runs at every corner, the
+range over the four corners is given. [doc/datasheet.rst](doc/datasheet.rst) gives every row of the
+specification at each corner.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
@@ -64,32 +66,43 @@ and where a row holds at every corner, the range over the four corners is given.
 | profile_corners | at least 28 | 28 at every corner | all | profile |
 | fcenter_a | 3.2 to 4.8 MHz | 3.293 (ss_hot) to 4.667 (ff_cold), 3.911 at tt | all | freq_a |
 | fcenter_b | 0.8 to 1.2 MHz | 0.822 (ss_cold) to 1.173 (ff_cold), 0.982 at tt | all | freq_b |
-| deviation_a_up, deviation_a_down | 2.0 to 3.0% | 2.42 to 2.68%, 2.56 and 2.59% at tt | all | freq_a |
-| deviation_b_up, deviation_b_down | 2.0 to 3.0% | 2.59 to 2.79%, 2.67 and 2.67% at tt | all | freq_b |
-| dnl | at most 0.5 LSB | 0.243 LSB (ss_cold), worst of 30 mismatch samples at each corner | all | dnl |
+| deviation_a_up, deviation_a_down | 2.0 to 3.0% | 2.56 to 2.82%, 2.70 and 2.74% at tt | all | freq_a |
+| deviation_b_up, deviation_b_down | 2.0 to 3.0% | 2.74 to 2.94% (ff_cold), 2.83 and 2.82% at tt | all | freq_b |
+| dnl | at most 0.5 LSB | 0.240 LSB (ss_cold), worst of 30 mismatch samples at each corner | all | dnl |
 | dnl_direction | 0 | 0 in every sample | all | dnl |
 | jitter_a (estimate) | at most 0.06% | **0.067%, missed** | tt | jitter |
 | jitter_b (estimate) | at most 0.06% | **0.065%, missed** | tt | jitter |
 | fsupply_a | at most 1.0% | 0.56% | tt | supply |
-| idd_a | at most 200 uA | 151.5 uA | tt | supply |
+| idd_a | at most 200 uA | 151.7 uA | tt | supply |
 | fdrift_temp (stretch) | at most 3.0% | 0.83% | tt | tempco |
 | ota_phase_margin | at least 60 deg | 71.1 (ff_cold) to 77.8 deg | all | ota |
 | startup | at most 5 us | 2.39 to 3.55 us (ss_hot) | all | startup |
+| emi_reduction (model) | at least 8 dB | 8.13 at tt and 9.49 at ff_cold, **6.74 at ss_hot and 6.82 at ss_cold, missed** | all | model |
+| model_agreement_a (model against transistors) | at most 2% | 0.17 (tt) to 0.39% (ss_hot) | all | model |
+| model_agreement_b (model against transistors) | at most 2% | 0.25 (ss_cold) to 0.34% (ss_hot) | all | model |
+| ctrl_bench, ctrl_reset | 0 | 0 and 0 | tt | ctrl (Icarus Verilog) |
+| flow_violations | 0 | 0 | tt | flow (OpenROAD) |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 8.273 and 0.567 ns | tt | flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 9.273 and 0.205 ns | tt | flow |
 | range_step_settle (own row) | at most 5% | 1.38 to 1.90% (ff_cold) | all | range_step |
 | plate_leak_first_b (own row) | at most 2% | 1.81 (ss_hot) and 1.91% (ff_cold), at 110 C | ss_hot, ff_cold | plate_leak |
-| unit_share_src, unit_share_snk (own rows) | 0.25 to 0.55% | 0.399 to 0.429% | all | dnl |
+| unit_share_src, unit_share_snk (own rows) | 0.25 to 0.55% | 0.423 to 0.453% | all | dnl |
 | match_offset_hi, match_offset_lo (own rows) | -6.2 to 6.2 mV | -5.35 to 2.03 mV and -4.77 to 5.77 mV, 30 samples | all | match |
 | match_period at each corner (own rows) | nominal ±2.5% | within 2.35% of each corner's nominal, 30 samples | all | match |
-| ctrl_bench, ctrl_reset | 0 | 0 and 0 | tt | ctrl (Icarus Verilog) |
-| emi_reduction, model_agreement_a and _b | | not measured, the model is not built | | |
-| flow rows of the controller | | not measured, the controller has not been through the flow | | |
 
-The run ends with SIGNOFF OPEN. The jitter rows are missed after three attempts (see
-[doc/attempts.rst](doc/attempts.rst)), and they, the rows of the parts not yet built and the
-project's own open items stand in [signoff/pending](signoff/pending). The three faults of the
-configuration are caught: a unit missing from the unit order of the layout script (dnl reads 0.96 to
-1.22 LSB), a sink unit feed of twice its width in the bias cell (unit_share_snk reads 0.74 to 0.76%)
-and a controller that turns at code 6 (ctrl_bench).
+The run ends with SIGNOFF OPEN. The jitter rows are missed after three attempts, and emi_reduction
+at ss_hot and ss_cold after three attempts and an analysis that shows it out of reach at their
+centre frequencies (see [doc/attempts.rst](doc/attempts.rst)). They and the project's own open
+items stand in [signoff/pending](signoff/pending). The four faults of the configuration are caught:
+a unit missing from the unit order of the layout script (dnl reads 0.96 to 1.22 LSB), a sink unit
+feed of twice its width in the bias cell (unit_share_snk reads 0.79 to 0.81%), the plate switch of
+the latch driven from the range register's Q instead of QN (model_agreement_a reads 297 to 304%)
+and a controller that turns at code 6 (ctrl_bench, 5930 failures).
+
+The model bench took 203 to 271 s a corner in that run, beside the other benches, and 2 min 24 s
+with 3 min 32 s of CPU time at tt on an otherwise quiet machine. Its fault reran it at every corner
+in 403 s. The whole `.ci/run` took 2841 s on 8 cores, above the 30 minutes that CI aims at, because
+the profile bench alone ran 24 to 35 minutes a corner beside the others (doc/design_notes.rst).
 
 The drawn cells have their own configurations, each of kind analog with one row on that cell alone,
 and each ended with SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched and the
@@ -152,8 +165,8 @@ Run the tests of the measurement code:
 
 The whole sign-off of the models configuration is `make signoff`. `.ci/run` runs set-up, draws the
 layout, runs the own kit-rule checks and the tests, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. On a clean clone of commit 16e9a4f with an empty HOME,
-`.ci/run` took 1283 s on 8 cores.
+`signoff/` and prints `signoff/pending`. On a clean clone of commit 582a759 with an empty HOME,
+`.ci/run` took 2841 s on 8 cores.
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand in
 `signoff/pending`, the run ends with SIGNOFF OPEN.
