@@ -116,7 +116,8 @@ Results
 -------
 
 The figures below come from ``make flow`` with 2 cores. The whole script took
-88 s of wall time, of which the flow's stages took 50 s.
+88 s of wall time, of which the flow's stages took 50 s. The flow bench of the ``signoff run`` of
+commit 582a759 in CI printed the same five figures.
 
 .. list-table::
    :header-rows: 1
