@@ -223,22 +223,7 @@ def run_model(folder, params):
     return figures, edges
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", header),
-                        ("SIGNOFF_NETLIST", netlist)):
-        if not value:
-            raise InputMissing(f"{name} is not set")
-        if not os.path.exists(value):
-            raise InputMissing(f"{value} not found")
-    vdd = supply_voltage()
-    spice_init(folder)
-
-    # Start the code-0 transients beside the DC and AC run
-    progress("model: starting the code-0 transients and the DC and AC run")
-    tran = start_spice(folder, write_deck(folder, "tran", header, netlist))
+def measure_corner(folder, header, netlist, vdd, tran):
     dc = start_spice(folder, write_deck(folder, "dc", header, netlist))
 
     # Take the window, the currents and the capacitances
@@ -297,9 +282,9 @@ def main():
     # Compare code 0 with the transistors
     tran_log = finish_spice(*tran, "code-0 transient")
     frequencies = {}
-    for name, measured in (("a", MEASURED_A), ("b", MEASURED_B)):
+    for name, periods in (("a", MEASURED_A), ("b", MEASURED_B)):
         table = read_table(os.path.join(folder, f"tran_{name}.dat"), ["time", "clk"])
-        frequencies[name] = clock_frequency(table["time"], table["clk"], vdd, measured,
+        frequencies[name] = clock_frequency(table["time"], table["clk"], vdd, periods,
                                             f"range {name.upper()}") / 1e6
     f_a, f_b = frequencies["a"], frequencies["b"]
     progress(f"model: transient log {tran_log}")
@@ -316,6 +301,32 @@ def main():
         "window_mv": 1e3 * (window[0] - window[1]),
         **{f"delay_{key}_ns": 1e9 * value for key, value in code0_delays.items()},
     })
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", netlist)):
+        if not value:
+            raise InputMissing(f"{name} is not set")
+        if not os.path.exists(value):
+            raise InputMissing(f"{value} not found")
+    vdd = supply_voltage()
+    spice_init(folder)
+
+    # Start the code-0 transients beside the DC and AC run
+    progress("model: starting the code-0 transients and the DC and AC run")
+    tran = start_spice(folder, write_deck(folder, "tran", header, netlist))
+    try:
+        measure_corner(folder, header, netlist, vdd, tran)
+    finally:
+        # Stop the transients if a step before them failed
+        if tran[0].poll() is None:
+            tran[0].kill()
+            tran[0].wait()
+        tran[1].close()
 
 
 if __name__ == "__main__":

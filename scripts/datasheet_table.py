@@ -53,14 +53,16 @@ def read_values(path):
             raise ValueError(f"{path}: header must hold row, where and value")
         for line, entry in enumerate(reader, 2):
             try:
-                value = number(entry["value"])
+                value = float(entry["value"])
             except (TypeError, ValueError):
                 raise ValueError(f"{path}:{line}: value {entry['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{path}:{line}: value {entry['value']!r} is not finite")
             # A mismatch sample or a temperature of its own follows the corner's name
             where = (entry["where"] or "").split()
             if not where:
                 raise ValueError(f"{path}:{line}: no corner")
-            values.setdefault(entry["row"], {}).setdefault(where[0], []).append(float(entry["value"]))
+            values.setdefault(entry["row"], {}).setdefault(where[0], []).append(value)
     return values
 
 
