@@ -31,10 +31,15 @@ echo "bias_pbf_v = $&vpbf"
 echo "bias_vsrc_v = $&vsrc"
 echo "bias_vsnk_v = $&vsnk"
 
-let vsd = 1000 * (v(xref.tail) - v(ng))
+* Pair headroom, the lower of its two halves
+let vsd1 = 1000 * (v(xref.tail) - v(xref.o1))
+let vsd2 = 1000 * (v(xref.tail) - v(ng))
+let vsd = (vsd1 + vsd2 - abs(vsd1 - vsd2)) / 2
 let margin = vsd - 100
+let gap = 1000 * (v(xref.o1) - v(ng))
 let ierr = 100 * (v(xref.fb) / v(vref) - 1)
 echo "pair_vsd_mv = $&vsd"
+echo "load_gap_mv = $&gap"
 echo "sd_margin_mv = $&margin"
 echo "iref_error_pct = $&ierr"
 

@@ -12,8 +12,15 @@ xm1 o1 vref tail vdd sg13_lv_pmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 xm2 ng fb tail vdd sg13_lv_pmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 
 * Mirror load, long so that its drain mismatch costs little offset
-xm3 o1 o1 vss vss sg13_lv_nmos w=2u l=12u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xm4 ng o1 vss vss sg13_lv_nmos w=2u l=12u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xm3 n3 n3 vss vss sg13_lv_nmos w=2u l=12u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xm4 n4 n3 vss vss sg13_lv_nmos w=2u l=12u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* Self-biased cascodes, so that o1 sits within 65 mV of the pass gate and both halves of the OTA
+* see the same drain voltages. With the plain mirror o1 sat 0.26 to 0.30 V below ng, which left
+* Iref 1.3 to 1.5% low. The cascodes run at a sixth of the pass device's current density, because
+* their sources sit on the mirror's gate voltage, a little above the 0.30 V under the pass device.
+xm3c o1 o1 n3 vss sg13_lv_nmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xm4c ng o1 n4 vss sg13_lv_nmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * Dominant pole on the OTA output
 xcc ng vss cap_cmim w=25.7u l=25.7u
@@ -46,4 +53,6 @@ cw1 tail vss 3f
 cw2 o1 vss 3f
 cw3 fb vss 5f
 cw4 sn vss 2f
+cw5 n3 vss 2f
+cw6 n4 vss 2f
 .ends ref
