@@ -32,7 +32,10 @@ xmqb vqm vqm vss vss sg13_lv_nmos w=15u l=16u ng=15 as=4.5p ad=4.5p ps=30.6u pd=
 * Sink unit bias, about 1.46 uA into 33 unit fingers for 44 nA a unit
 * The units are as large as range B allows at ff_cold, where code +7 reads 2.94% against the
 * 3.0% ceiling, because the emission reading at tt needs range A near 2.7%.
-xmkf vsnkd pbias vdd vdd sg13_lv_pmos w=0.96u l=2u ng=1 as=0.288p ad=0.288p ps=2.52u pd=2.52u
+* Both arrays follow this feed, so it is four times the area of a 0.96u/2u copy, whose mismatch
+* moved code +7 in full. It is 2.03u wide rather than 1.92u because at 4u it carries less current
+* per square than the 2u pbias diode, and 2.03u keeps the unit share at tt.
+xmkf vsnkd pbias vdd vdd sg13_lv_pmos w=2.03u l=4u ng=1 as=0.609p ad=0.609p ps=4.66u pd=4.66u
 xmkd vsnkd vsnkd vss vss sg13_lv_nmos w=33u l=16u ng=33 as=9.9p ad=9.9p ps=66.6u pd=66.6u
 xrk vsnkd vsnk vss rppd w=0.5u l=197u b=0
 xck vsnk vss cap_cmim w=25.7u l=25.7u
