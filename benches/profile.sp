@@ -22,11 +22,36 @@ xdut vref en range step32 dither_en clk_out vdd 0 crane_dither
 * 50 fF load plus the controller's clock pin
 cload clk_out 0 53f
 
-.include $ROOT/benches/transient_options.sp
+.include $ROOT/benches/profile_options.sp
 .save v(en) v(clk_out) v(xdut.tick) v(xdut.src0) v(xdut.src1) v(xdut.src2) v(xdut.snk0) v(xdut.snk1) v(xdut.snk2)
 
 .control
-tran 2n 48u 0 0.5n
+* End the run once the scored steps are complete
+* src2 rises at code +4, first at clock 16, where scoring begins, and again at clock 128, where
+* the next profile begins. The run stops 700 ns after that second rise, which leaves at least two
+* periods of code +4 at the slowest corner. The levels are 0.5 V, below half of the lowest supply.
+* Each resume is guarded, because resume after a finished run starts the whole run again.
+stop when v(xdut.src2) > 0.5 when time > 1u
+tran 2n 48u 0 5n
+delete all
+stop when v(xdut.src2) < 0.5
+if time[length(time) - 1] < 47.9u
+  resume
+end
+delete all
+stop when v(xdut.src2) > 0.5
+if time[length(time) - 1] < 47.9u
+  resume
+end
+delete all
+let until = time[length(time) - 1] + 700n
+stop when time > $&until
+if time[length(time) - 1] < 47.9u
+  resume
+end
+rusage all
+
+* Write the profile signals
 let tick = v(xdut.tick)
 let src0 = v(xdut.src0)
 let src1 = v(xdut.src1)

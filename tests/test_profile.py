@@ -89,6 +89,11 @@ class Profile:
             times, values = zip(*waves[name], (self.end, waves[name][-1][1]))
             self.columns[name] = np.interp(self.t, times, values)
 
+    def cut(self, end):
+        keep = self.t <= end
+        self.t = self.t[keep]
+        self.columns = {name: values[keep] for name, values in self.columns.items()}
+
     def measure(self):
         columns = self.columns
         return profile_figures(self.t, columns["en"], columns["clk_out"], columns["tick"],
@@ -145,6 +150,21 @@ class Steps(unittest.TestCase):
         figures, rows = Profile(steps=27).measure()
         self.assertEqual((figures["steps_right"], figures["steps_scored"]), (22, 22))
         self.assertEqual(rows[-1][1], (TRIANGLE * 2)[25])
+
+    def test_run_ended_after_window(self):
+        say("a run cut two periods after code 4 returns still scores 28 of 28")
+        synthetic = Profile(steps=33)
+        synthetic.cut(synthetic.edges[32 * CLOCKS_PER_STEP + 2] + 10e-9)
+        figures, rows = synthetic.measure()
+        self.assertEqual(figures, {"steps_right": 28, "steps_scored": 28, "first_scored_clock": 16,
+                                   "clk_edges": 131, "ctrl_edges": 131})
+        self.assertEqual(rows[-1][1], 3)
+
+        say("a run cut as code 4 returns loses the last step")
+        synthetic = Profile(steps=33)
+        synthetic.cut(synthetic.edges[32 * CLOCKS_PER_STEP] + 10e-9)
+        figures, _ = synthetic.measure()
+        self.assertEqual((figures["steps_right"], figures["steps_scored"]), (27, 27))
 
     def test_missed_tick(self):
         say("a missed controller tick shows in ctrl_edges")
