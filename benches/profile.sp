@@ -49,6 +49,8 @@ stop when time > $&until
 if time[length(time) - 1] < 47.9u
   resume
 end
+
+* Report the solver statistics
 rusage all
 
 * Write the profile signals
