@@ -12,8 +12,10 @@ ren ens en 1k
 vlow lows 0 0
 rlow lows low 1k
 
-* Range A, then B from 4 us, then A again from 14 us
-vrange rs 0 pwl(0 0 4u 0 4.001u {vdd} 14u {vdd} 14.001u 0)
+* Range A, then B from 6 us, then A again from 16 us
+* Range A runs 6 us before the first change, because at ss_hot the clock starts near 3.6 us and
+* the plate reference of range A needs a few periods more.
+vrange rs 0 pwl(0 0 6u 0 6.001u {vdd} 16u {vdd} 16.001u 0)
 rrange rs range 1k
 
 xdut vref en range low low low low low low clk_out vdd 0 osc
@@ -31,30 +33,30 @@ rh2 half 0 1meg
 .save v(clk_out) v(half)
 
 .control
-tran 1n 18u 0 0.5n
+tran 1n 20u 0 0.5n
 
-* Settled periods, the last four before each change
-meas tran sa1 when v(clk_out)=v(half) rise=1 td=2.9u
-meas tran sa2 when v(clk_out)=v(half) rise=5 td=2.9u
-meas tran sb1 when v(clk_out)=v(half) rise=1 td=7.5u
-meas tran sb2 when v(clk_out)=v(half) rise=5 td=7.5u
+* Settled periods of each range, the last four of its run
+meas tran sb1 when v(clk_out)=v(half) rise=1 td=9.5u
+meas tran sb2 when v(clk_out)=v(half) rise=5 td=9.5u
+meas tran sa1 when v(clk_out)=v(half) rise=1 td=18.3u
+meas tran sa2 when v(clk_out)=v(half) rise=5 td=18.3u
 let pa = (sa2 - sa1) / 4
 let pb = (sb2 - sb1) / 4
 
 * First three periods after A to B; the first rising edge after the change loads the range
-meas tran u1 when v(clk_out)=v(half) rise=1 td=4u
-meas tran u2 when v(clk_out)=v(half) rise=2 td=4u
-meas tran u3 when v(clk_out)=v(half) rise=3 td=4u
-meas tran u4 when v(clk_out)=v(half) rise=4 td=4u
+meas tran u1 when v(clk_out)=v(half) rise=1 td=6u
+meas tran u2 when v(clk_out)=v(half) rise=2 td=6u
+meas tran u3 when v(clk_out)=v(half) rise=3 td=6u
+meas tran u4 when v(clk_out)=v(half) rise=4 td=6u
 let ab1 = 100 * ((u2 - u1) / pb - 1)
 let ab2 = 100 * ((u3 - u2) / pb - 1)
 let ab3 = 100 * ((u4 - u3) / pb - 1)
 
 * First three periods after B to A
-meas tran d1 when v(clk_out)=v(half) rise=1 td=14u
-meas tran d2 when v(clk_out)=v(half) rise=2 td=14u
-meas tran d3 when v(clk_out)=v(half) rise=3 td=14u
-meas tran d4 when v(clk_out)=v(half) rise=4 td=14u
+meas tran d1 when v(clk_out)=v(half) rise=1 td=16u
+meas tran d2 when v(clk_out)=v(half) rise=2 td=16u
+meas tran d3 when v(clk_out)=v(half) rise=3 td=16u
+meas tran d4 when v(clk_out)=v(half) rise=4 td=16u
 let ba1 = 100 * ((d2 - d1) / pa - 1)
 let ba2 = 100 * ((d3 - d2) / pa - 1)
 let ba3 = 100 * ((d4 - d3) / pa - 1)

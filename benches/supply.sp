@@ -32,6 +32,11 @@ c2 clklo 0 53f
 c3 clkhi 0 53f
 
 .include $ROOT/benches/transient_options.sp
+
+* Start each copy's operating point from the disabled state, with its bias lines off
+.nodeset v(xnom.xbias.pbf)=1.2 v(xnom.vsrc)=1.2 v(xnom.vsnk)=0
+.nodeset v(xlo.xbias.pbf)=1.08 v(xlo.vsrc)=1.08 v(xlo.vsnk)=0
+.nodeset v(xhi.xbias.pbf)=1.32 v(xhi.vsrc)=1.32 v(xhi.vsnk)=0
 .save v(clk) v(clklo) v(clkhi) i(vdd)
 
 .control
