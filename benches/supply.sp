@@ -34,6 +34,8 @@ c3 clkhi 0 53f
 .include $ROOT/benches/transient_options.sp
 
 * Start each copy's operating point from the disabled state, with its bias lines off
+* Without these the operating point at tt failed gmin and source stepping, with the 1.32 V copy's
+* ladder past its vmax, and ngspice fell back to a transient one.
 .nodeset v(xnom.xbias.pbf)=1.2 v(xnom.vsrc)=1.2 v(xnom.vsnk)=0
 .nodeset v(xlo.xbias.pbf)=1.08 v(xlo.vsrc)=1.08 v(xlo.vsnk)=0
 .nodeset v(xhi.xbias.pbf)=1.32 v(xhi.vsrc)=1.32 v(xhi.vsnk)=0
