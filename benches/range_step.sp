@@ -13,8 +13,9 @@ vlow lows 0 0
 rlow lows low 1k
 
 * Range A, then B from 6 us, then A again from 16 us
-* Range A runs 6 us before the first change, because at ss_hot the clock starts near 3.6 us and
-* the plate reference of range A needs a few periods more.
+* The plate reference of range A settles by about 0.78 a period, and at ss_hot the clock starts near
+* 3.6 us. Range A therefore runs 6 us before the first change, and its last run lasts 5.5 us so that
+* its settled period is taken after 12 periods.
 vrange rs 0 pwl(0 0 6u 0 6.001u {vdd} 16u {vdd} 16.001u 0)
 rrange rs range 1k
 
@@ -33,13 +34,13 @@ rh2 half 0 1meg
 .save v(clk_out) v(half)
 
 .control
-tran 1n 20u 0 0.5n
+tran 1n 21.5u 0 0.5n
 
 * Settled periods of each range, the last four of its run
 meas tran sb1 when v(clk_out)=v(half) rise=1 td=9.5u
 meas tran sb2 when v(clk_out)=v(half) rise=5 td=9.5u
-meas tran sa1 when v(clk_out)=v(half) rise=1 td=18.3u
-meas tran sa2 when v(clk_out)=v(half) rise=5 td=18.3u
+meas tran sa1 when v(clk_out)=v(half) rise=1 td=19.8u
+meas tran sa2 when v(clk_out)=v(half) rise=5 td=19.8u
 let pa = (sa2 - sa1) / 4
 let pb = (sb2 - sb1) / 4
 
