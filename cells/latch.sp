@@ -6,8 +6,11 @@
 * Trip inputs, active low into the NAND pair
 * comp_hi can sit high while its bias comes up after en, and a reset then would turn the ramp near
 * ground and let the range register take range A there. Its trip is therefore ignored until comp_hi
-* has once read the ramp below V_H after en, which a small NAND latch remembers.
-xrdy ready hi readyb vdd vss sg13g2_nand2_1
+* has once read the ramp below V_H after en, which a small NAND latch remembers. en low clears the
+* latch through the NAND2B, because comp_hi reads low on the grounded ramp while en is low, and
+* after a short en-low pulse the guard would otherwise be open already when en rises.
+xrdyin hiset hi en vdd vss sg13g2_nand2b_1
+xrdy ready hiset readyb vdd vss sg13g2_nand2_1
 xrdyb readyb en ready vdd vss sg13g2_nand2_1
 xihi hib hi ready vdd vss sg13g2_nand2_1
 xilo lob lo vdd vss sg13g2_inv_1
@@ -43,4 +46,5 @@ cw8 dird vss 1f
 cw9 pulse vss 2f
 cw10 ready vss 2f
 cw11 readyb vss 1f
+cw12 hiset vss 1f
 .ends latch
