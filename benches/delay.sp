@@ -17,8 +17,8 @@ cvref vref 0 1p
 cdir dir 0 8f
 .ends tdpath
 
-* 2.5 mV/ns between 0.30 and 0.70 V, twice, after the bias has settled
-vramp ramp 0 pwl(0 0.3 1u 0.3 1.16u 0.7 1.32u 0.3 1.5u 0.3 1.66u 0.7 1.82u 0.3)
+* 3.4 mV/ns between 0.22 and 0.74 V, twice, after the bias has settled
+vramp ramp 0 pwl(0 0.22 1u 0.22 1.153u 0.74 1.306u 0.22 1.5u 0.22 1.653u 0.74 1.806u 0.22)
 
 vlo vddlo 0 1.08
 vnom vddnom 0 1.2
@@ -34,6 +34,15 @@ c3 clkhi 0 53f
 .save v(ramp) v(clklo) v(clknom) v(clkhi) v(xlo.vh) v(xlo.vl) v(xnom.vh) v(xnom.vl) v(xhi.vh) v(xhi.vl)
 
 .control
+* comp_lo's tail headroom at 1.08 V, with the ramp 30 mV below V_L as at its trip
+op
+let vds = @n.xlo.xclo.xmt.nsg13_lv_pmos[vds]
+let vdss = @n.xlo.xclo.xmt.nsg13_lv_pmos[vdss]
+let margin = 1000 * (vds - vdss)
+let vdsmv = 1000 * vds
+echo "tail_lo_vds_mv = $&vdsmv"
+echo "tail_lo_margin_mv = $&margin"
+
 tran 0.1n 1.9u
 
 * Delay from each threshold crossing of the second ramp to the clock edge

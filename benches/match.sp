@@ -37,7 +37,7 @@ bdir dirs 0 v = {vdd} * v(charge)
 rdir dirs dir 1k
 
 * Comparators on a swept input, each loaded by the latch's input inverter
-vsweep sweeps 0 0.25
+vsweep sweeps 0 0.15
 rsweep sweeps cin 1k
 xchi cin vh hi nbias vdd 0 comp_hi
 xclo cin vl lo pbias vdd 0 comp_lo
@@ -48,7 +48,7 @@ cw2 lo 0 3f
 
 * Start from the true operating point, because a DC solution can be false without any error
 .nodeset v(pbias)=0.61 v(xbias.pbf)=0.61 v(vsrc)=0.755 v(vsnk)=0.225 v(xbias.vsrcd)=0.755
-+ v(xbias.vsnkd)=0.225 v(vh)=0.654 v(vl)=0.3475 v(nsh)=0.5 v(nbias)=0.5
++ v(xbias.vsnkd)=0.225 v(vh)=0.662 v(vl)=0.25 v(nsh)=0.5 v(nbias)=0.5
 
 .option rshunt=1e12 gmin=1e-11
 
@@ -58,7 +58,7 @@ set wr_vecnames
 option numdgt=7
 
 * Sweep the comparator input across both thresholds
-dc vsweep 0.25 0.8 0.2m
+dc vsweep 0.15 0.8 0.2m
 let i_lad = i(vmlad)
 wrdata trip.dat v(cin) v(hi) v(lo) v(vh) v(vl) i_lad v(xbias.pbf) v(vsrc) v(vsnk) v(xbias.vsrcd) v(xbias.vsnkd)
 

@@ -3,26 +3,35 @@
 * out is high while inp is above vth
 .subckt comp_hi inp vth out nbias vdd vss
 
-* Tail, 32 uA from the 10 uA nbias diode, twice the old current to keep t_d with the larger pair
-xmt tail nbias vss vss sg13_lv_nmos w=12.8u l=2u ng=2 as=3.84p ad=3.84p ps=26.8u pd=26.8u
+* Tail, 44 uA from the 10 uA nbias diode
+xmt tail nbias vss vss sg13_lv_nmos w=17.6u l=2u ng=4 as=4.664p ad=3.344p ps=28.52u pd=19.12u
 
-* NMOS pair, 12 um2 each for about 1.5 mV of offset sigma
-* A 32 um2 pair read 1.2 mV, but its gate added about 0.2 pF to the ramp and slowed range A by 5%.
-xm1 o1a vth tail vss sg13_lv_nmos w=12u l=1u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
-xm2 o1 inp tail vss sg13_lv_nmos w=12u l=1u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
+* NMOS pair near weak inversion, 12 um2 each, 1.7 mV of offset sigma at tt
+* Its gds sets the first-stage gain near 16, and a longer pair gains little: at 22 uA and W/L 48
+* the intrinsic gain reads 20 at 0.5 um and 26 at 1 um, for twice the gate on the ramp.
+xm1 o1a vth tail vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xm2 o1 inp tail vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
-* PMOS mirror load at a third of the pair's gm/I, so that its offset reaches the input divided by 3
-* An 8u/1u load read 6.2 ns of delay, because its gates load the mirror node.
-xm3 o1a o1a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xm4 o1 o1a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* PMOS mirror load at W/L 22, which keeps the pair about 70 mV above its Vdsat at ss_hot
+xm3 o1a o1a vdd vdd sg13_lv_pmos w=7.7u l=0.35u ng=1 as=2.618p ad=2.618p ps=16.08u pd=16.08u
+xm4 o1 o1a vdd vdd sg13_lv_pmos w=7.7u l=0.35u ng=1 as=2.618p ad=2.618p ps=16.08u pd=16.08u
 
-* Second stage at the load's density and half its current, small to keep the o1 node fast
-xmo out o1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmos out nbias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=0.96p ad=0.96p ps=7u pd=7u
+* Second stage at the load's density and half its current
+xmo out2 o1 vdd vdd sg13_lv_pmos w=3.85u l=0.35u ng=1 as=1.309p ad=1.309p ps=8.38u pd=8.38u
+xmos out2 nbias vss vss sg13_lv_nmos w=4.4u l=2u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+
+* Output inverters, the first with its threshold low
+* The second stage then needs only about 0.4 V of swing, which cut the range-B turn by about 1 ns.
+xmi1n outb out2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi1p outb out2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmi2n out outb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi2p out outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Estimated wire loads
 cw1 tail vss 2f
 cw2 o1 vss 2f
 cw3 o1a vss 2f
 cw4 out vss 3f
+cw5 out2 vss 1f
+cw6 outb vss 1f
 .ends comp_hi

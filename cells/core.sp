@@ -33,44 +33,44 @@ xien enb en vdd vss sg13g2_inv_1
 xmhold ramp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * C_A, 8 units of 17.1 um (about 0.44 pF), small enough that the extracted ramp with the comparator gates centres range A
-xca0 ramp vss cap_cmim w=17.1u l=17.1u
-xca1 ramp vss cap_cmim w=17.1u l=17.1u
-xca2 ramp vss cap_cmim w=17.1u l=17.1u
-xca3 ramp vss cap_cmim w=17.1u l=17.1u
-xca4 ramp vss cap_cmim w=17.1u l=17.1u
-xca5 ramp vss cap_cmim w=17.1u l=17.1u
-xca6 ramp vss cap_cmim w=17.1u l=17.1u
-xca7 ramp vss cap_cmim w=17.1u l=17.1u
+xca0 ramp vss cap_cmim w=15.1u l=15.1u
+xca1 ramp vss cap_cmim w=15.1u l=15.1u
+xca2 ramp vss cap_cmim w=15.1u l=15.1u
+xca3 ramp vss cap_cmim w=15.1u l=15.1u
+xca4 ramp vss cap_cmim w=15.1u l=15.1u
+xca5 ramp vss cap_cmim w=15.1u l=15.1u
+xca6 ramp vss cap_cmim w=15.1u l=15.1u
+xca7 ramp vss cap_cmim w=15.1u l=15.1u
 
 * C_B, 28 units of 17.5 um, larger than C_A's, for the range ratio that the four comparator delays ask for
-xcb0 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb1 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb2 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb3 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb4 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb5 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb6 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb7 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb8 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb9 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb10 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb11 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb12 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb13 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb14 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb15 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb16 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb17 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb18 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb19 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb20 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb21 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb22 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb23 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb24 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb25 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb26 ramp cbp cap_cmim w=17.5u l=17.5u
-xcb27 ramp cbp cap_cmim w=17.5u l=17.5u
+xcb0 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb1 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb2 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb3 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb4 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb5 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb6 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb7 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb8 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb9 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb10 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb11 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb12 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb13 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb14 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb15 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb16 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb17 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb18 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb19 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb20 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb21 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb22 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb23 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb24 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb25 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb26 ramp cbp cap_cmim w=15.3u l=15.3u
+xcb27 ramp cbp cap_cmim w=15.3u l=15.3u
 
 * Range switch, below 200 Ohm at ss_cold so that the crossings hardly move
 xmrng cbp range_q vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u

@@ -27,8 +27,8 @@ SIZES = {
     "hold": {"w": 1.0, "l": 0.13, "ng": 1},
     "range": {"w": 10.0, "l": 0.13, "ng": 4},
     # capacitor array
-    "cap_unit": 17.1,
-    "cb_unit": 17.5,
+    "cap_unit": 15.1,
+    "cb_unit": 15.3,
     "cap_pitch": 23.0,
     "cap_grid": 8,
     "ca_units": 8,

@@ -3,8 +3,8 @@
 
 import pathlib
 
-SEGMENTS = 48
-SEGMENT_LENGTH = "0.99u"
+SEGMENTS = 62
+SEGMENT_LENGTH = "1.0u"
 WIDTH = "0.5u"
 
 HEADER = f"""* Threshold ladder
@@ -13,13 +13,13 @@ HEADER = f"""* Threshold ladder
 .subckt ladder vh vl vss
 
 * R_w, {SEGMENTS} short segments so that the heads hold the spread and tempco down
-* ({SEGMENT_LENGTH.replace('u', ' um')} segments at {WIDTH.replace('u', ' um')} width give about 643 Ohm, 22% of it in the heads, and
-* the length centres fcenter_a between ss_cold and ff_cold)
+* ({SEGMENT_LENGTH.replace('u', ' um')} segments at {WIDTH.replace('u', ' um')} width give about 648 Ohm, 22% of it in the heads, and
+* the count sets the 0.41 V window and centres fcenter_a between ss_hot and ff_cold)
 """
 
 FOOTER = """
-* R_bot, 35 kOhm for V_L = 0.35 V at 10 uA
-xrb vl vss vss rppd w=0.5u l=68.6u b=0
+* R_bot, 25 kOhm for V_L = 0.25 V at 10 uA
+xrb vl vss vss rppd w=0.5u l=48.9u b=0
 
 * Tap bypass, about 2 pF each
 xch vh vss cap_cmim w=36.4u l=36.4u
