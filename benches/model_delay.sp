@@ -72,6 +72,14 @@ vthl thl 0 {v_low}
 .param t7u = {t6d + swing / slope_b_up_slow}
 .param t7d = {t7u + swing / slope_b_down_slow}
 .param tend = {t7d + 20n}
+.csparam t3d = {t3d}
+.csparam t4d = {t4d}
+.csparam t5d = {t5d}
+.csparam t6d = {t6d}
+.csparam t4u = {t4u}
+.csparam t5u = {t5u}
+.csparam t6u = {t6u}
+.csparam t7u = {t7u}
 vramp rampd 0 pwl(0 {v_low - edge} {t0} {v_low - edge} {t1u} {v_high + edge}
 + {t1d} {v_low - edge} {t2u} {v_high + edge} {t2d} {v_low - edge} {t3u} {v_high + edge}
 + {t3d} {v_low - edge} {t4u} {v_high + edge} {t4d} {v_low - edge} {t5u} {v_high + edge}
@@ -88,37 +96,39 @@ rramp rampd ramp 100
 run
 
 * Delay from each crossing of the operating point's thresholds to the turn of dir
-* It holds the comparator offsets and the kick of the ramp into the ladder taps.
-meas tran cross_hi_a_fast when v(ramp)=v(thh) rise=4
-meas tran turn_hi_a_fast when v(dir)=v(half) fall=4
+* It holds the comparator offsets and the kick of the ramp into the ladder taps. Each crossing is
+* timed from the start of its own edge, because the plate refresh in range A can lift the ramp back
+* over V_L for a moment after a turn.
+meas tran cross_hi_a_fast when v(ramp)=v(thh) rise=1 td=$&t3d
+meas tran turn_hi_a_fast when v(dir)=v(half) fall=1 td=$&cross_hi_a_fast
 let delay_hi_a_fast = turn_hi_a_fast - cross_hi_a_fast
 echo "delay_hi_a_fast = $&delay_hi_a_fast"
-meas tran cross_lo_a_fast when v(ramp)=v(thl) fall=4
-meas tran turn_lo_a_fast when v(dir)=v(half) rise=4
+meas tran cross_lo_a_fast when v(ramp)=v(thl) fall=1 td=$&t4u
+meas tran turn_lo_a_fast when v(dir)=v(half) rise=1 td=$&cross_lo_a_fast
 let delay_lo_a_fast = turn_lo_a_fast - cross_lo_a_fast
 echo "delay_lo_a_fast = $&delay_lo_a_fast"
-meas tran cross_hi_a_slow when v(ramp)=v(thh) rise=5
-meas tran turn_hi_a_slow when v(dir)=v(half) fall=5
+meas tran cross_hi_a_slow when v(ramp)=v(thh) rise=1 td=$&t4d
+meas tran turn_hi_a_slow when v(dir)=v(half) fall=1 td=$&cross_hi_a_slow
 let delay_hi_a_slow = turn_hi_a_slow - cross_hi_a_slow
 echo "delay_hi_a_slow = $&delay_hi_a_slow"
-meas tran cross_lo_a_slow when v(ramp)=v(thl) fall=5
-meas tran turn_lo_a_slow when v(dir)=v(half) rise=5
+meas tran cross_lo_a_slow when v(ramp)=v(thl) fall=1 td=$&t5u
+meas tran turn_lo_a_slow when v(dir)=v(half) rise=1 td=$&cross_lo_a_slow
 let delay_lo_a_slow = turn_lo_a_slow - cross_lo_a_slow
 echo "delay_lo_a_slow = $&delay_lo_a_slow"
-meas tran cross_hi_b_fast when v(ramp)=v(thh) rise=6
-meas tran turn_hi_b_fast when v(dir)=v(half) fall=6
+meas tran cross_hi_b_fast when v(ramp)=v(thh) rise=1 td=$&t5d
+meas tran turn_hi_b_fast when v(dir)=v(half) fall=1 td=$&cross_hi_b_fast
 let delay_hi_b_fast = turn_hi_b_fast - cross_hi_b_fast
 echo "delay_hi_b_fast = $&delay_hi_b_fast"
-meas tran cross_lo_b_fast when v(ramp)=v(thl) fall=6
-meas tran turn_lo_b_fast when v(dir)=v(half) rise=6
+meas tran cross_lo_b_fast when v(ramp)=v(thl) fall=1 td=$&t6u
+meas tran turn_lo_b_fast when v(dir)=v(half) rise=1 td=$&cross_lo_b_fast
 let delay_lo_b_fast = turn_lo_b_fast - cross_lo_b_fast
 echo "delay_lo_b_fast = $&delay_lo_b_fast"
-meas tran cross_hi_b_slow when v(ramp)=v(thh) rise=7
-meas tran turn_hi_b_slow when v(dir)=v(half) fall=7
+meas tran cross_hi_b_slow when v(ramp)=v(thh) rise=1 td=$&t6d
+meas tran turn_hi_b_slow when v(dir)=v(half) fall=1 td=$&cross_hi_b_slow
 let delay_hi_b_slow = turn_hi_b_slow - cross_hi_b_slow
 echo "delay_hi_b_slow = $&delay_hi_b_slow"
-meas tran cross_lo_b_slow when v(ramp)=v(thl) fall=7
-meas tran turn_lo_b_slow when v(dir)=v(half) rise=7
+meas tran cross_lo_b_slow when v(ramp)=v(thl) fall=1 td=$&t7u
+meas tran turn_lo_b_slow when v(dir)=v(half) rise=1 td=$&cross_lo_b_slow
 let delay_lo_b_slow = turn_lo_b_slow - cross_lo_b_slow
 echo "delay_lo_b_slow = $&delay_lo_b_slow"
 .endc

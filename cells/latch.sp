@@ -27,12 +27,11 @@ xirng rangeb range vdd vss sg13g2_inv_1
 xreg rq rqb dir rangeb en vdd vss sg13g2_dfrbp_1
 
 * Plate refresh in range A
-* The floating C_B plate leaks toward vss at 110 C, so the switch is also closed for a few
-* nanoseconds at each set edge, while the ramp stands at V_L, which puts the plate back at vss.
-xdly1 dird1 dir vdd vss sg13g2_dlygate4sd3_1
-xdly2 dird dird1 vdd vss sg13g2_dlygate4sd3_1
-xpul pulse dird dir vdd vss sg13g2_nor2b_1
-xdrv range_q rqb pulse vdd vss sg13g2_or2_2
+* The floating C_B plate leaks toward vss at 110 C, so the switch is also closed from each set edge
+* until comp_lo releases, which puts the plate back at vss once a period. The pulse ends when the
+* ramp has climbed back through V_L, the level at which a range-B ramp passes it, so the first
+* range-B charge after a change starts where a settled one does.
+xdrv range_q dir lo rqb vdd vss sg13g2_a21o_2
 
 * Estimated wire loads
 cw1 hib vss 2f
@@ -41,10 +40,7 @@ cw3 dirb vss 3f
 cw4 dir vss 8f
 cw5 rangeb vss 2f
 cw6 range_q vss 5f
-cw7 dird1 vss 1f
-cw8 dird vss 1f
-cw9 pulse vss 2f
-cw10 ready vss 2f
-cw11 readyb vss 1f
-cw12 hiset vss 1f
+cw7 ready vss 2f
+cw8 readyb vss 1f
+cw9 hiset vss 1f
 .ends latch
