@@ -29,13 +29,12 @@ xmqf vcasq pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u
 xmqt vcasq vcasq vqm vss sg13_lv_nmos w=1.8u l=1u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u
 xmqb vqm vqm vss vss sg13_lv_nmos w=15u l=16u ng=15 as=4.5p ad=4.5p ps=30.6u pd=30.6u
 
-* Sink unit bias, about 1.46 uA into 33 unit fingers for 44 nA a unit
-* The units are as large as range B allows at ff_cold, where code +7 reads 2.94% against the
-* 3.0% ceiling, because the emission reading at tt needs range A near 2.7%.
+* Sink unit bias, about 1.4 uA into 33 unit fingers for 43 nA a unit
+* The units put range B's code +7 near 2.85% at ff_cold, because range B reads about 0.1 point
+* above range A, whose four turn delays dilute a larger share of its period.
 * Both arrays follow this feed, so it is four times the area of a 0.96u/2u copy, whose mismatch
-* moved code +7 in full. It is 2.03u wide rather than 1.92u because at 4u it carries less current
-* per square than the 2u pbias diode, and 2.03u keeps the unit share at tt.
-xmkf vsnkd pbias vdd vdd sg13_lv_pmos w=2.03u l=4u ng=1 as=0.609p ad=0.609p ps=4.66u pd=4.66u
+* moved code +7 in full.
+xmkf vsnkd pbias vdd vdd sg13_lv_pmos w=1.94u l=4u ng=1 as=0.582p ad=0.582p ps=4.48u pd=4.48u
 xmkd vsnkd vsnkd vss vss sg13_lv_nmos w=33u l=16u ng=33 as=9.9p ad=9.9p ps=66.6u pd=66.6u
 xrk vsnkd vsnk vss rppd w=0.5u l=197u b=0
 xck vsnk vss cap_cmim w=25.7u l=25.7u
