@@ -1,7 +1,7 @@
 Attempts on missed rows
 =======================
 
-Each attempt on a row that is still missed is recorded here with its figure, the run that gave it
+Each attempt on a row that is or was missed is recorded here with its figure, the run that gave it
 and whether it comes from the schematic or an extracted layout. A row stays in signoff/pending until
 it is met, and stays printed as unmet with its best figure after three attempts.
 
@@ -63,8 +63,15 @@ in range A and 0.105% in range B, with the ramp and window together at 0.037% an
 0.098%. The comparators were then resized for matching (pairs of 12 and 8 um², 32 uA tails, see the
 design notes), which is not an attempt on these rows, and the estimate reads 0.067% and 0.065%, with
 the comparators at 0.058% and 0.062% and the ramp and window together at 0.034% and 0.019%
-(``signoff run`` of commit 16e9a4f, jitter, tt, extracted core, estimate). The rows stay unmet with
-these figures.
+(``signoff run`` of commit 16e9a4f, jitter, tt, extracted core, estimate).
+
+4. Window widened from below (V_L 0.25 V, V_H 0.66 V, 0.41 V at tt), C_A and C_B recentred, and
+   both comparators redesigned near weak inversion (comp_hi 44 uA, comp_lo 55 uA, see the design
+   notes): 0.047% in range A and 0.040% in range B, with the comparators at 0.034% and 0.035% and
+   the ramp and window together at 0.033% and 0.019% (``signoff sim`` jitter, tt, extracted core,
+   estimate). The rows are met. The 0.045% aim of the redesign is met in range B only, and the
+   ramp and window term in range A, mostly the I_osc and I_lad copies in bias and the core mirrors,
+   does not fall with the window.
 
 emi_reduction (at least 8 dB, range A, 32 clocks per step, model)
 -----------------------------------------------------------------
@@ -88,3 +95,58 @@ which the 3.0% ceiling of the deviation rows does not allow. Only a higher centr
 slow corners, from a trim of R_w or C, would meet the row there. ss_hot and ss_cold stay printed as
 unmet with 6.74 and 6.82 dB.
 
+
+Turn delays (at most 4 ns at tt and 6 ns at every corner, model bench fit)
+--------------------------------------------------------------------------
+These are own rows of the comparator redesign. Figures are from ``signoff sim`` model (extracted
+core, every other cell from its schematic), as comp_hi range A, range B, then comp_lo range A,
+range B, in ns.
+
+1. Both comparators near weak inversion with a plain second stage, comp_lo with its inputs as
+   before: 5.98, 5.81, 6.92 and 8.42 at tt. comp_lo's tap-side half pulled the V_L tap (see the
+   design notes).
+2. comp_lo's inputs swapped, output inverters on both, comp_lo at 55 uA with 2.75 um by 0.5 um
+   mirror loads: 3.31, 4.34, 3.63 and 4.43 at tt, and 4.23, 5.39, 4.66 and 5.89 at ss_hot. comp_lo then
+   tripped up to 6.1 mV from V_L, and 9 of 60 seeds had no trip inside the sweep (match, 30 seeds at
+   tt and ss_cold), against the 6.2 mV of the match rows.
+3. comp_lo's loads at 1 um, with degeneration of 4 kOhm instead (5.18 and 6.29 for comp_lo at tt),
+   at 0.7 um (4.13 and 5.20, sigma 2.45 mV) and at 1 um (4.60 and 5.76, sigma 2.0 mV). The 1 um loads
+   were kept: 3.31, 4.34, 4.63 and 5.81 at tt, 4.23, 5.37, 6.01 and 7.62 at ss_hot.
+
+The range-B delays at tt, comp_lo's range-A delay at tt and comp_lo's delays at ss_hot and ss_cold
+stay in signoff/pending with these figures. In range B a turn is set by how fast the first stage
+integrates the overdrive of a 0.83 mV/ns ramp, so it shrinks only as the cube root of the first
+stage's gm over its output capacitance, and that capacitance is also what holds the comparator's
+noise and offset down within the 185 uA supply target.
+
+ref_offset (Iref within 1% of Vref/R_ref at every corner)
+---------------------------------------------------------
+1. First cut, 5T OTA with a plain 2 um by 12 um mirror load: -1.29% at tt, -1.44% at ss_hot, -1.26%
+   at ff_cold and -1.45% at ss_cold (``signoff sim`` ota, every corner, schematic).
+2. Self-biased cascodes of 2 um by 1 um on the mirror load: +0.12, +0.05, +0.09 and +1.36% (same
+   run). At ss_cold the diode side rose 59 mV above the pass gate and left the input half of the pair
+   only 73 mV of source-drain voltage.
+3. Cascodes widened to 6 um by 1 um: -0.08, -0.25, -0.06 and +0.05%, with phase margin from 69.7 to
+   76.1 deg (same run). Over 8 mismatch seeds at every corner the error stays within -0.58 to
+   +0.42%.
+
+The row is met on the schematic.
+
+Profile run time (at most 5 minutes of CPU time a corner)
+---------------------------------------------------------
+1. Maximum step raised from 0.5 ns to 5 ns: 31% fewer Newton iterations over the first 6 us at tt
+   (65,357 to 45,028), with periods within 0.002% (ngspice, copy of the tt deck). A 20 ns step
+   gained nothing more, and trtol at 7 or 50 changed no time point.
+2. reltol 3e-4 on top: 33,384 iterations over the same 6 us, periods 0.021% shorter. reltol 1e-3 and
+   chgtol of 3e-14 or more stopped with "Timestep too small" at a comparator trip.
+3. End the run 700 ns after src2 rises for the second time: 408 s at tt, 353 s at ss_hot, 381 s at
+   ff_cold and 418 s at ss_cold with the first-release comparators (``signoff sim`` profile, beside
+   other runs), against 1073, 800, 1250 and 813 s before, 28 of 28 at every corner.
+
+First range-B period after range A (plate_leak_first_b at most 1.5%)
+--------------------------------------------------------------------
+1. Fixed refresh pulse of two kit delay cells: 1.81% at ss_hot and 1.91% at ff_cold, 110 C
+   (``signoff sim`` plate_leak, extracted core).
+2. Refresh held until comp_lo releases: 0.95% at ss_hot and 1.20% at ff_cold, but the model bench
+   stopped at ss_hot and ff_cold on an extra crossing in its delay run.
+3. The same refresh, with the model's delay run timing each crossing from the start of its own edge.

@@ -28,18 +28,27 @@ cascode keeps 0.127 V at ss_cold and 1.08 V, 20 mV above its saturation voltage.
 feeds of both replica stacks carry 1.1 to 1.35 times their nominal share of ``pbias``, which moves
 these offsets by a few millivolts and no row. The PMOS diode is narrower than the mirror to make up for the lower
 drain voltage of the cascoded copy. Each is steered either to the ramp or to a dump, so the mirrors never
-collapse. C_A is 8 cap_cmim units of 17.1 um (about 0.44 pF each) and C_B is 28 units of 17.5 um on
-the ramp, with C_B's lower plate switched to vss by a 10 um NMOS. In range A the latch closes that
-switch for a short pulse at every set edge, while the ramp stands near V_L, so that the floating
-plate cannot leak away from vss over a long range-A run.
+collapse. C_A is 8 cap_cmim units of 15.1 um (about 0.35 pF each) and C_B is 28 units of 15.3 um on
+the ramp, with C_B's lower plate switched to vss by a 10 um NMOS. In range A the latch also closes
+that switch from every set edge until comp_lo releases, so that the floating plate cannot leak away
+from vss over a long range-A run, and it is released as the ramp climbs back through V_L.
 
-The ladder holds R_bot (35 kOhm, V_L near 0.35 V) and R_w, 48 rppd segments of 0.99 um by 0.5 um
-(about 31 kOhm), with 2 pF on each tap. comp_hi (NMOS input, pair 12 um by 1 um) and comp_lo (PMOS
-input, pair 8 um by 1 um, NMOS load 4 um by 2 um) are two-stage comparators with 32 uA tails, sized
-so that their offsets take about a third of the centre-frequency budget that mismatch leaves. The
-input gates load the ramp, which the size of C_A allows for. Because comp_hi can sit high while its
-bias comes up, the latch ignores it until it has once read the ramp below V_H after en. The latch is a NAND pair of kit cells. Its output ``dir`` is high while
-the ramp charges, and the buffer makes ``clk_out`` from it.
+The ladder holds R_bot (25 kOhm, V_L near 0.25 V) and R_w, 62 rppd segments of 1 um by 0.5 um
+(about 40 kOhm), with 2 pF on each tap, which gives a window of about 0.41 V at tt. The window was
+widened from below, because every jitter term but the ramp current falls with it, comp_lo's tail
+gains headroom as V_L falls, and comp_hi's pair has none to give at V_H.
+
+Both comparators are two-stage, with their pairs near weak inversion (24 um by 0.5 um) and output
+inverters. comp_hi has an NMOS pair on a 44 uA tail, a PMOS mirror load of 7.7 um by 0.35 um and a
+second stage of 11 uA, followed by two inverters, the first with its threshold low. comp_lo has a
+PMOS pair on a 55 uA tail with its n-well on vdd, an NMOS mirror load of 2.75 um by 1 um and a
+second stage of 21 uA, followed by one inverter with its threshold high. In comp_lo the threshold
+drives the diode side of the mirror and the ramp the output side, because the other way round the
+tap-side half goes into triode whenever the ramp is above V_L and couples the ramp into the V_L tap.
+The 1 um loads hold comp_lo's offset sigma near 2 mV. Because comp_hi can sit high while its bias
+comes up, the latch ignores it until it has once read the ramp below V_H after en, and en low
+clears that guard. The latch is a NAND pair of kit cells. Its output ``dir`` is high while the ramp
+charges, and the buffer makes ``clk_out`` from it.
 
 Dither arrays
 -------------
@@ -48,9 +57,8 @@ a pair of minimum switches. The sink units follow an NMOS diode of 33 unit finge
 of ``pbias`` feeds. The source units follow a PMOS diode of 32 unit fingers, which a 33-finger NMOS
 copy of the sink diode feeds through a cascode. The cascode's gate replica sits on unit-density
 fingers, so the copy's drain stays 26 to 59 mV above the sink diode's gate over corners, supply and
-temperature, and both arrays follow one current. The PMOS feed is 0.96 um by 2 um, which sets each
-unit near 44 nA, 0.434% (sink) and 0.436% (source) of I_osc at tt (``signoff sim`` dnl, tt, without
-mismatch). With a 33-finger source diode each unit was 0.37% to 0.41% of I_osc
+temperature, and both arrays follow one current. The PMOS feed is 1.94 um by 4 um, four times the
+area of the first one because its mismatch moves every unit, and it sets each unit near 42 nA. With a 33-finger source diode each unit was 0.37% to 0.41% of I_osc
 in DC runs of the core and arrays at the tt and ff process corners over -20 to 110 C and 1.08 to
 1.32 V, but the source step read 3% below the sink step, so the source diode has one finger fewer.
 Without the cascode the copy's drain follows the supply, and code +7 then reads below 2.5% at
@@ -62,7 +70,8 @@ Each R_w segment is about 1 um long, so its two heads carry a large share of its
 heads and the body of rppd move in opposite directions over corners. The ``segment`` bench (``make
 segment``) holds 10 mV across segments of 0.5 to 4 um and a plain 60 um resistor, and it splits a
 1 um segment into heads and body from the 1 um and 4 um readings. The table gives its figures
-(``signoff sim`` segment, schematic).
+(``signoff sim`` segment, schematic, run on the 48-segment ladder), with the 62 segments of today's
+R_w taken as 62 times the 1 um figure.
 
 .. list-table::
    :header-rows: 1
@@ -71,25 +80,25 @@ segment``) holds 10 mV across segments of 0.5 to 4 um and a plain 60 um resistor
      - 1 um segment (Ohm)
      - Heads (Ohm)
      - Head share (%)
-     - 48 segments (kOhm)
+     - 62 segments (kOhm)
      - Plain 60 um (kOhm)
    * - tt
      - 647.9
      - 140.3
      - 21.6
-     - 31.1
+     - 40.2
      - 30.6
    * - ss_hot
      - 697.0
      - 129.0
      - 18.5
-     - 33.5
+     - 43.2
      - 34.2
    * - ff_cold
      - 600.0
      - 146.3
      - 24.4
-     - 28.8
+     - 37.2
      - 27.4
 
 The segmented R_w spans a ratio of 1.16 between ss_hot and ff_cold, against 1.25 for the plain
@@ -152,7 +161,8 @@ schematic):
   Each delay runs from the crossing of the operating point's threshold to the turn of dir, so it
   holds the comparator offset and the kick of the ramp into the ladder taps. Each comparator must
   see the whole ramp before its crossing, and range A reads its fourth triangle, because the taps'
-  kick takes a few periods to repeat. The two slopes give t_d = delay + overdrive/slope, which
+  kick takes a few periods to repeat. Each crossing is timed from the start of its own edge, because
+  the plate refresh can lift the ramp back over V_L for a moment after a turn. The two slopes give t_d = delay + overdrive/slope, which
   shortens the turn at a faster code and adds about 0.1 points to range A's deviation.
 - Code 0 of each range is also run as a whole transient (``benches/model_tran.sp``) for the
   agreement rows. The reference is enabled from the operating point and only the ramp, latch and
@@ -179,18 +189,22 @@ Changes from the first floor plan
   and charged with it during the first half period, and it first opens at V_L. The first half period
   after en is a range-B one, and a later change of range moves little charge.
 - The period contains four comparator delays, not two, and the comparator gates load the ramp in
-  both ranges, so the drawn core's ramp ratio is near 4.45 instead of 4.2. C_A's units are 17.1 um
-  and C_B's 17.5 um, sized from the extracted ramp of both ranges rather than from the schematic.
-- In range A the range switch is also closed for a short pulse at every set edge, which holds the
-  floating C_B plate at vss against its leakage at 110 C. Each pulse moves charge between the plate
-  and the ramp until the plate's reference settles, so after en and after a change to range A the
-  frequency settles over a few microseconds.
-- The comparators are larger than the first budget (32 uA tails, pairs of 12 and 8 um²), because
-  their offsets set most of the centre-frequency spread under mismatch.
+  both ranges, so the drawn core's ramp ratio is near 4.29 instead of 4.2. C_A's units are 15.1 um
+  and C_B's 15.3 um, sized from the extracted ramp of both ranges rather than from the schematic.
+- In range A the range switch is also closed from every set edge until comp_lo releases, which holds
+  the floating C_B plate at vss against its leakage at 110 C. Each pulse moves charge between the
+  plate and the ramp until the plate's reference settles, so after en and after a change to range A
+  the frequency settles over a few microseconds.
+- The comparators draw 55 and 76 uA instead of 25 uA each, and their pairs are 12 um², because the
+  jitter estimate, their offsets and their turn delays all ask for first-stage current. Their turn
+  delays still exceed the 4 ns budget in range B at tt and, for comp_lo, at ss_hot and ss_cold (see
+  doc/attempts.rst).
 - Only the charge copy and the source feed copy are cascoded, each from its own replica gate line. The shared node
   diode, its copies and the charge mirror are 8 um long instead, and the units are 16 um long. The
-  discharge copy is not cascoded, because at V_L (0.35 V) a cascode would keep less than 0.1 V.
+  discharge copy is not cascoded, because at V_L (0.25 V) a cascode would keep almost nothing. At
+  ss_cold its current falls by only 0.6% from V_L to 21 mV below it, where the ramp turns, so it stays
+  saturated there.
 - The source unit bias is fed from the sink unit diode instead of from ``nbias``.
-- The units carry about 44 nA, as much as range B allows at ff_cold against the 3.0% ceiling,
-  because the emission reading at tt needs range A near 2.7%.
+- The units carry about 42 nA, which puts range B's code +7 near 2.85% at ff_cold and range A near
+  2.7% at tt.
 - The ladder's current and the oscillator current share one filtered gate line.

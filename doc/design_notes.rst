@@ -45,10 +45,14 @@ to 0.20% (``signoff sim`` supply, tt, schematic). See doc/attempts.rst.
 
 Reference offset
 ----------------
-The ota bench at tt reads Iref 1.3% below Vref/R_ref, against a budget of 1%. The OTA's mirror load
-sees 0.3 V on its diode and 0.59 V on its output, and its gain is only 32 dB, so the drain mismatch
-appears as about 4 mV of offset. R_ref was shortened to centre Iref at 10 uA. The frequency does not
-depend on Iref, because R_ref cancels. A cascoded load would remove the offset.
+The ota bench read Iref 1.26 to 1.45% below Vref/R_ref over the corners, against the 1% budget of
+the reference. The OTA's plain NMOS mirror held its diode side near 0.33 V, while the output must sit
+at the pass gate, 0.57 to 0.66 V, so the two halves of the pair and of the mirror ran at drain
+voltages 0.26 to 0.30 V apart. With a loop gain of 27 to 33 dB that imbalance appeared as about 4 mV
+of input offset. A self-biased NMOS cascode of 6 um by 1 um now sits on each side of the mirror,
+which lifts the diode side to within 65 mV of the pass gate. Iref reads -0.25 to +0.05% of
+Vref/R_ref at the four corners, with the phase margin at 69.7 deg or more and the tail still at
+1 uA (``signoff sim`` ota). The frequency does not depend on Iref, because R_ref cancels.
 
 Controller clock counted twice
 ------------------------------
@@ -230,3 +234,101 @@ at ff_cold. Copies of that run with steps of at most 1 ns and 2 ns had not finis
 minutes and were stopped. The models configuration now sets patience to 2, which doubles every
 time-out.
 
+The profile bench later got its own solver options (see Profile bench time points).
+
+Profile bench time points
+-------------------------
+The profile bench took 1073 s of CPU time at tt and 1250 s at ff_cold (``signoff sim`` profile,
+beside two other runs). A copy of its first 6 us at tt spent 89% of its time in device evaluation
+and under 2% in the matrix solution. Of the 913 time points in each period, about 500 came from the
+0.5 ns maximum step along the ramps, and most of the others from 1 to 2 ns around each clk_out edge,
+where the comparator outputs, the latch, the plate-refresh delay cells and the output buffer were
+stepped at 4 to 10 ps. The controller and its bridges added about 1%. The run also went on well past
+the scored steps, which need 131 clock edges, while 48 us gave 180 at tt and 216 at ff_cold. trtol
+at 1, 7 and 50 and itl4 at 10 and 30 gave exactly the same time points. The bench now has its own
+options, reltol 3e-4 with a 5 ns maximum step, and it stops 700 ns after src2 rises for the second
+time, where the step after the scored ones begins. With the first-release comparators it then took
+353 to 418 s a corner, with the same code and direction in every scored step and step frequencies
+0.013 to 0.029% higher. Looser settings (reltol 1e-3, or 3e-4 with chgtol raised) stopped with
+"Timestep too small" 4 to 6 ns before a clk_out edge, at a comparator trip, so you should rerun the
+profile at every corner after any comparator change.
+
+Start-up guard open after a short en-low pulse
+----------------------------------------------
+With en low the ramp is held at ground, so comp_hi reads low, and the guard latch followed it and
+stood open. After 200 ns of en low while the clock ran, the guard read 1.20 V when en rose again
+(startup deck with the guard probed, tt). A NAND2B of hi and en now clears the guard while en is
+low, and it opens 10 ns after en rises, once comp_hi reads the ramp below V_H. The startup bench
+drops en for 200 ns at 5 us and reads the restart from the second en rise. The same fix mended the
+crossing at ff with wcs passives, -20 C and 1.08 V, where comp_hi had tripped before the ladder was
+up (first-release comparators, ``signoff sim scripts/crossings.toml``).
+
+Refresh pulse and the model's delay run
+---------------------------------------
+The plate refresh first closed the switch for a fixed two delay cells after each set edge, so the
+plate was released at a different ramp level in range A than where a range-B ramp passes it, and
+the first range-B period after a change read 1.81% long at ss_hot and 1.91% at ff_cold at 110 C.
+Holding the switch from each set edge until comp_lo releases ends the pulse as the ramp climbs back
+through V_L, which read 0.95% and 1.20% (first-release comparators, ``signoff sim`` plate_leak). But
+the plate then closes at every set edge about 30 mV from its reference, and the ramp jumps back over
+V_L for a moment. The model's delay run, which drives its ramp at fixed slopes and counted
+crossings from the start of the run, then counted one crossing too many and stopped at ss_hot and
+ff_cold. The delay run now times each crossing from the start of its own edge, and the latch holds
+the refresh until comp_lo releases.
+
+Supply bench on the transient fallback
+--------------------------------------
+The supply bench's operating point failed gmin and source stepping at tt, with the 1.32 V copy's
+ladder past its vmax, and ngspice fell back to a transient one. Each copy now starts from nodesets of
+the disabled state, and neither the fallback nor a vmax warning appears. With the first-release
+comparators and the old ones on today's tree, fsupply_a read 0.386% and 0.552%. The ramp time rises
+0.84% at 1.08 V because the ramp current copies follow the supply more than the ladder copy (window
+-0.54%, ramp currents -1.2 to -1.5% at 1.08 V), while the turn overshoot falls by 0.55 ns
+(``signoff sim`` supply and delay, tt, old comparators).
+
+Comparator inputs pulling the V_L tap
+-------------------------------------
+With comp_lo's pair widened for noise, the model bench read its turn delay 2.6 ns later than a bench
+whose stimulus follows the taps, and in its delay run V_L stood 8.7 mV below its operating point at
+the range-A crossing (tt). The tap-side half of the pair drove the mirror's output, so whenever the
+ramp was above V_L that half carried the whole tail, its drain rose to the tail and it went into
+triode. The tail and that channel then followed the ramp through the other half's gate, and the
+tap-side gate coupled about 0.15 pF of ramp into the V_L tap (an AC run of comp_lo alone with V_L
+fed through 27 kOhm), which the tap's resistance turns into a shift proportional to the slope. The
+threshold now drives the diode side and the ramp the output side, so the tap-side half stays
+saturated, the coupling falls below 0.05 pF, and the out polarity is restored by one inverter.
+
+First-stage gain of the NMOS pair
+---------------------------------
+comp_hi's NMOS pair near weak inversion reads an intrinsic gain of only 20 at 0.5 um and 26 at 1 um
+(DC sweep of one device at 22 uA and 0.3 V, tt), so its first stage gains about 16 whatever its
+length, and in range B its output moved only 12 mV/ns past the crossing. The second stage needed
+about 40 mV of that to lift its output to the latch threshold, which took 2.9 ns of the 5.5 ns turn
+(tt). Two inverters now follow the second stage, the first with its threshold low (NMOS 2 um, PMOS
+0.3 um), and the turn in range B reads 4.3 ns at tt (``signoff sim`` model).
+
+comp_lo offset from short mirror loads
+--------------------------------------
+With the pair at 12 um² and NMOS mirror loads of 2.75 um by 0.5 um, comp_lo tripped up to 6.1 mV
+from V_L (match, 30 seeds at tt and ss_cold), against 6.2 mV, and 9 of the 60 runs had no trip
+inside the sweep. In strong inversion a load's offset referred to the input goes as the square root
+of its current over its length, whatever its width, and at 0.7 um the sigma read 2.45 mV. At 1 um
+(2.75 um by 1 um, with the second stage at the same density) it reads 2.0 mV. The longer loads hold
+the first stage's output longer, and comp_lo's turn grew from 3.6 to 4.6 ns in range A and from 4.4
+to 5.8 ns in range B at tt (``signoff sim`` model), see doc/attempts.rst.
+
+Match sweep below the new V_L
+-----------------------------
+With V_L lowered to 0.25 V, the match bench still swept the comparator input from 0.25 V, so a
+comp_lo that trips below V_L never crossed, and the bench stopped on those seeds. The sweep now
+starts at 0.15 V.
+
+Unit feed mismatch
+------------------
+Every source and sink unit follows the sink unit feed in bias, so the mismatch of its 0.96 um by
+2 um PMOS moved codes +7 and -7 in full. At four times the area and the same W/L (1.92 um by 4 um)
+the unit share at tt fell by 4.8%, because at 4 um the device carries less current per square than
+the 2 um pbias diode, and a 2.03 um width restored it. Over 30 seeds the share sigma fell from 0.0069
+to 0.0042 (source) and 0.0051 (sink) points at tt (``signoff sim`` dnl). With the faster comparators
+range B then read 2.95% up at ff_cold (freq_b), and the feed is now 1.94 um wide, which lowers
+every unit by about 4.4%.
