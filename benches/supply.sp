@@ -54,12 +54,23 @@ meas tran h2 when v(clkhi)=0.66 rise=9 td=5u
 let fnom = 8 / (t2 - t1)
 let flo = 8 / (l2 - l1)
 let fhi = 8 / (h2 - h1)
-let dlo = 100 * abs(flo / fnom - 1)
-let dhi = 100 * abs(fhi / fnom - 1)
-let fchange = dlo
-if dhi > dlo
-  let fchange = dhi
+
+* Change across the whole supply range, highest less lowest of the three over the nominal
+let fmax = fnom
+let fmin = fnom
+if flo > fmax
+  let fmax = flo
 end
+if fhi > fmax
+  let fmax = fhi
+end
+if flo < fmin
+  let fmin = flo
+end
+if fhi < fmin
+  let fmin = fhi
+end
+let fchange = 100 * (fmax - fmin) / fnom
 
 * Idle current over the same whole clocks at 1.2 V
 meas tran iavg avg i(vdd) from=t1 to=t2

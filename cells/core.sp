@@ -32,7 +32,7 @@ xien enb en vdd vss sg13g2_inv_1
 * Hold the ramp at ground while disabled
 xmhold ramp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* C_A, 8 units of 17.1 um (about 0.44 pF), small enough that the extracted ramp with the comparator gates centres range A
+* C_A, 8 units of 15.1 um (about 0.35 pF), small enough that the extracted ramp with the comparator gates centres range A
 xca0 ramp vss cap_cmim w=15.1u l=15.1u
 xca1 ramp vss cap_cmim w=15.1u l=15.1u
 xca2 ramp vss cap_cmim w=15.1u l=15.1u
@@ -42,7 +42,7 @@ xca5 ramp vss cap_cmim w=15.1u l=15.1u
 xca6 ramp vss cap_cmim w=15.1u l=15.1u
 xca7 ramp vss cap_cmim w=15.1u l=15.1u
 
-* C_B, 28 units of 17.5 um, larger than C_A's, for the range ratio that the four comparator delays ask for
+* C_B, 28 units of 15.3 um, larger than C_A's, for the range ratio that the four comparator delays ask for
 xcb0 ramp cbp cap_cmim w=15.3u l=15.3u
 xcb1 ramp cbp cap_cmim w=15.3u l=15.3u
 xcb2 ramp cbp cap_cmim w=15.3u l=15.3u
