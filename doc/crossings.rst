@@ -8,7 +8,7 @@ against the opposite passive corner at both temperature ends and 1.08 V. They ar
 CI, by ``make crossings``, which runs the shortest bench of each block (ota for the reference,
 dnl without mismatch for the arrays and their bias, startup, freq_a and freq_b for the comparators,
 latch, core and ladder) through ``scripts/crossings.toml``. Every figure below comes from that run
-of the circuit at commit dfdff42, with the timing core and both arrays extracted from their layouts
+of the circuit at commit d78a886, with the timing core and both arrays extracted from their layouts
 and every other cell from its schematic. Mismatch is not simulated.
 
 .. list-table::
@@ -31,97 +31,98 @@ and every other cell from its schematic. Mismatch is not simulated.
      - ff, wcs passives, -20 C, 1.08 V
      - ff, wcs passives, 110 C, 1.08 V
    * - fcenter_a (MHz)
-     - 3.360
-     - 4.569
-     - 4.598
-     - 4.527
-     - 4.500
-     - 3.369
-     - 3.337
+     - 3.332
+     - 4.586
+     - 4.613
+     - 4.506
+     - 4.494
+     - 3.366
+     - 3.338
    * - dev A up (%)
-     - 2.66
-     - 2.66
-     - 2.71
-     - 2.62
-     - 2.56
-     - 3.28
-     - 2.68
-   * - dev A down (%)
-     - 2.74
      - 2.70
-     - 2.74
+     - 2.60
      - 2.64
-     - 2.61
-     - 2.38
-     - 2.82
+     - 2.64
+     - 2.57
+     - 2.76
+     - 2.66
+   * - dev A down (%)
+     - 2.67
+     - 2.63
+     - 2.65
+     - 2.64
+     - 2.60
+     - 2.74
+     - 2.67
    * - fcenter_b (MHz)
-     - 0.826
-     - 1.176
-     - 1.167
-     - 1.157
-     - 1.168
-     - 0.838
+     - 0.824
+     - 1.175
+     - 1.179
+     - 1.148
+     - 1.160
      - 0.832
+     - 0.831
    * - dev B up (%)
-     - 2.80
      - 2.78
+     - 2.71
+     - 2.76
+     - 2.75
+     - 2.70
      - 2.84
      - 2.76
-     - 2.71
-     - 2.94
-     - 2.83
    * - dev B down (%)
-     - 2.78
-     - 2.81
-     - 2.85
      - 2.75
      - 2.74
-     - 2.92
-     - 2.85
+     - 2.76
+     - 2.74
+     - 2.72
+     - 2.82
+     - 2.77
    * - OTA phase margin (deg)
-     - 75.6
-     - 72.9
-     - 71.6
-     - 73.3
-     - 75.3
-     - 75.3
-     - 76.2
+     - 74.4
+     - 71.1
+     - 69.6
+     - 73.1
+     - 73.9
+     - 74.1
+     - 74.4
    * - start-up (us)
-     - 3.40
-     - 2.50
-     - 2.44
-     - 2.55
-     - 2.59
-     - 1.35
-     - 3.44
+     - 3.10
+     - 2.29
+     - 2.21
+     - 2.36
+     - 2.39
+     - 3.11
+     - 3.12
+   * - restart (us)
+     - 2.96
+     - 2.20
+     - 2.12
+     - 2.26
+     - 2.28
+     - 2.96
+     - 2.99
    * - source unit (%)
-     - 0.427
-     - 0.452
-     - 0.454
-     - 0.424
+     - 0.415
+     - 0.428
+     - 0.430
+     - 0.412
+     - 0.413
      - 0.426
-     - 0.452
-     - 0.456
+     - 0.432
    * - sink unit (%)
-     - 0.423
-     - 0.453
-     - 0.453
-     - 0.423
+     - 0.411
      - 0.429
-     - 0.448
-     - 0.456
+     - 0.429
+     - 0.411
+     - 0.416
+     - 0.422
+     - 0.432
 
-Every crossing meets its rows except one. At ff with wcs passives, -20 C and 1.08 V, the deviation
-of range A reads 3.28% up and 2.38% down, against 2.0 to 3.0%. There comp_hi trips once, about
-0.1 us after en, before the ladder is up, so the range register takes range A with the ramp a few
-millivolts above ground. The refresh of the C_B plate then moves the plate's reference towards the
-settled one by only part of the difference each period, and code 0 is still about 3% slow at the
-end of its 7.8 us, which the deviation of code +7 and -7 is measured against. The start-up time of
-1.35 us at that crossing comes from the same early trip. The case stands in signoff/pending
-(crossing_ff_wcs_cold). Range B, which has no floating plate, is not affected there.
-
-The freq_b run at ff, 110 C and 1.32 V that had stopped with a timestep failure on the first-release
-circuit runs through (ff_hot_high), and range B reads 1.176 MHz at ff, 110 C and 1.08 V.
+Every crossing meets its rows. At ff with wcs passives, -20 C and 1.08 V, comp_hi used to trip once
+before the ladder was up, so the range register took range A with the ramp near ground and range A
+read 3.28% up and 2.38% down on the first release. The start-up guard is now cleared while en is
+low, and that crossing reads 2.76% up and 2.74% down with a start-up of 3.10 us.
 
 Mismatch against the centre frequency
 -------------------------------------

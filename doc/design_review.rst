@@ -4,7 +4,8 @@ Design review
 This table follows every finding of the plan's review (DR1 to DR13), of the second review of the
 plan (R2-1 to R2-4) and of the three reviews of the changed plan (R3-1 to R3-4, R4-1 to R4-3 and
 R5-1) through the design, the findings of the review of the first release (FR1 to FR9) and those of the review of the changed
-plan of the second release (R6-1 to R6-6). A
+plan of the second release (R6-1 to R6-6) and of the review of the drawn release and its changed
+plan (SR1 to SR5, PR1, PR2). A
 bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
 
 .. list-table::
@@ -248,46 +249,97 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - comp_lo's 32 uA tail leaves saturation with its inputs near V_L at 1.08 V (Vsd 0.129 V against
        a Vdsat of 0.206 V at ss_cold), and its delay reads 6.1 to 6.6 ns against the 4 ns budget at tt
      - yes
-     - Not fixed in this release. The delay is part of every centring run, and the deviation and
-       supply rows still hold. A tail from its own lower-density diode, or a pair of higher W/L, would
-       restore the margin
-     - delay (``make bench-delay``, outside CI), supply at tt, freq_a and freq_b
+     - V_L lowered to 0.25 V and the pair put near weak inversion, so the tail keeps 60 mV above its
+       saturation voltage at ss_cold and 1.08 V with the ramp just below V_L
+     - delay (comp_lo_tail_margin, every corner)
    * - R6-2
      - The first range-B period after a change from range A reads 1.8 to 1.9% long at 110 C, close
        to the 2% of plate_leak_first_b, because the first range-B charge starts from range A's deeper
        undershoot of V_L. Leakage adds only about 0.01%
      - yes
-     - Not fixed in this release. Ending the refresh pulse when comp_lo releases would release the
-       plate at the same ramp level in both ranges
-     - plate_leak at ss_hot and ff_cold, range_step
+     - The refresh is held from each set edge until comp_lo releases, so the plate is released as
+       the ramp climbs back through V_L in both ranges, and the model's delay run times each crossing
+       from the start of its own edge. plate_leak_first_b is tightened to 1.5%
+     - plate_leak at ss_hot and ff_cold, range_step, model
    * - R6-3
      - After en and after a change to range A the plate reference settles by about 0.78 a period,
        so range-A periods read up to 1.2% off for about 13 periods, and range_step_settle scores only
        the first three
      - no
      - freq_a holds code 0 for 7.8 us and measures the last four periods before each change, supply
-       and tempco measure after 5 us. The crossing at ff with wcs passives and -20 C, where comp_hi
-       trips before the ladder is up, still misses (signoff/pending)
-     - freq_a, supply, tempco, ``make crossings``
+       and tempco measure after 5 us. range_step holds range A for 6 us and scores each change
+       against the settled period at the end of each range's run. The crossing at ff with wcs
+       passives and -20 C, where comp_hi tripped before the ladder was up, is mended by the guard of
+       R6-5
+     - freq_a, supply, tempco, range_step, ``make crossings``
    * - R6-4
      - comp_hi's delay moves by 0.37 ns per crossing over 1.08 to 1.32 V at tt, against a budget of
        0.25 ns
      - no
-     - Not fixed. fsupply_a reads 0.50% against 1%, so the mirrors fit in the rest
-     - supply at tt
+     - The redesigned comparators move by at most 0.235 ns per crossing at tt
+     - delay (turn_delay_supply, tt), supply at tt
    * - R6-5
      - With en low the start-up guard follows comp_hi instead of clearing, so after a short en-low
        pulse it can already be open when en rises
      - no
-     - Not fixed. No case was found in which the oscillator sticks, because V_H rises about eight
-       times faster than the first range-B ramp. Clearing the guard with en low (a NAND2B of hi and
-       en) would close it
-     - startup at every corner (one en rise only)
+     - en clears the guard through a NAND2B of hi and en. The startup bench drops en for 200 ns while
+       the clock runs and reads the restart
+     - startup (restart row, every corner)
    * - R6-6
      - design.rst gave C_A's unit as 17 um while the netlist and the layout hold 17.1 um
      - no
      - design.rst corrected
      - LVS of signoff/core.toml compares every capacitor's size
+   * - SR1
+     - Range B's deviation stood on its 3.0% ceiling at ff_cold, from late comparator turns, and the
+       mismatch of the one 0.96 um by 2 um unit feed moved code +7 in full (8 seeds at ff_cold read
+       2.831 to 3.013%)
+     - yes
+     - The turns are about a third shorter in range A, the feed has four times its area, and the units
+       are set so that range B reads near 2.85% at ff_cold. The 8.3 dB emission aim at tt is not met,
+       because range B still reads about 0.1 point above range A
+     - freq_a, freq_b, model, ``make mismatch`` (freq_a and freq_b, 8 seeds at ss_hot and ff_cold,
+       every seed printed)
+   * - SR2
+     - range_step scored B to A against a range-A period taken before the plate reference settled
+     - yes
+     - Range A runs 6 us before the first change, and every change is scored against the settled
+       period of the new range at the end of its run
+     - range_step
+   * - SR3
+     - The supply bench started from the transient fallback, and fsupply_a rose from 0.20 to 0.56%
+     - yes
+     - Nodesets of the disabled state, and no fallback is noted. The comparators gave about 0.17
+       points of the rise, and the ramp current copies in bias and core the rest, which this release
+       does not change, so fsupply_a stays above the 0.25% aim (signoff/pending)
+     - supply at tt
+   * - SR4
+     - The profile bench ran 10 to 15 minutes a corner on a quiet machine (0.5 ns maximum step, 48 us
+       whatever the corner), which held CI near its limit
+     - yes
+     - Own solver options (reltol 3e-4, 5 ns maximum step) and an end 700 ns after the scored steps
+       are complete. The delay cells of the old refresh pulse, which switched on both edges of dir,
+       are gone
+     - profile at every corner, its CPU time in the README
+   * - SR5
+     - Emission at tt held 0.13 dB over 8 dB, on range A raised as far as range B allows
+     - no
+     - Not met beyond 8.17 dB. With the shorter turns both ranges sit nearer each other, but range B
+       still reads about 0.1 point above range A at every corner
+     - model (emi_reduction)
+   * - PR1
+     - The comparator target did not close within 200 uA at a 0.31 V window
+     - yes
+     - Window widened from below to 0.41 V (V_L 0.25 V), C_A and C_B reduced, comparators at 55 and
+       76 uA. jitter_a reads 0.047%, and the discharge sink stays saturated at ss_cold with the ramp
+       21 mV below V_L (its current falls 0.6% there, a DC sweep of the match bench's core)
+     - jitter at tt, idd_a, delay (comp_lo_tail_margin), model (turn delays)
+   * - PR2
+     - Shorter delays move the core's own ratio row out of its 4.3 to 4.5 band
+     - yes
+     - The row is recentred on the extracted ratio of the new core, 4.26 to 4.32 over the corners, as
+       4.19 to 4.39, a band no wider than before
+     - signoff/core.toml (ramp_ratio)
 
 The first review of the changed plan also worked through start-up at ss_cold (3.47 us), the C_B ratio
 (4·f_B/f_A of 1.006 at ss_hot and 1.000 at ss_cold), the correlation from the shared gate line
