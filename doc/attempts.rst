@@ -68,8 +68,10 @@ the comparators at 0.058% and 0.062% and the ramp and window together at 0.034% 
 4. Window widened from below (V_L 0.25 V, V_H 0.66 V, 0.41 V at tt), C_A and C_B recentred, and
    both comparators redesigned near weak inversion (comp_hi 44 uA, comp_lo 55 uA, see the design
    notes): 0.047% in range A and 0.040% in range B, with the comparators at 0.034% and 0.035% and
-   the ramp and window together at 0.033% and 0.019% (``signoff sim`` jitter, tt, extracted core,
-   estimate). The rows are met. The 0.045% aim of the redesign is met in range B only, and the
+   the ramp and window together at 0.033% and 0.019% (``signoff run`` of commit dcd5154 in CI,
+   jitter, tt, extracted core, estimate). The rows are met. A seeded white-noise transient reads
+   comp_lo's noise at its trips 1.4 times the figure that the estimate uses, which would put range A
+   near 0.050% (doc/design_review.rst, R7-6). The 0.045% aim of the redesign is met in range B only, and the
    ramp and window term in range A, mostly the I_osc and I_lad copies in bias and the core mirrors,
    does not fall with the window.
 
@@ -111,7 +113,8 @@ range B, in ns.
    tt and ss_cold), against the 6.2 mV of the match rows.
 3. comp_lo's loads at 1 um, with degeneration of 4 kOhm instead (5.18 and 6.29 for comp_lo at tt),
    at 0.7 um (4.13 and 5.20, sigma 2.45 mV) and at 1 um (4.60 and 5.76, sigma 2.0 mV). The 1 um loads
-   were kept: 3.31, 4.34, 4.63 and 5.81 at tt, 4.23, 5.37, 6.01 and 7.62 at ss_hot.
+   were kept: 3.31, 4.34, 4.63 and 5.81 at tt, 4.23, 5.37, 6.01 and 7.62 at ss_hot, and 3.88,
+   5.52, 5.01 and 6.68 at ss_cold (``signoff run`` of commit dcd5154 in CI).
 
 The range-B delays at tt, comp_lo's range-A delay at tt and comp_lo's delays at ss_hot and ss_cold
 stay in signoff/pending with these figures. In range B a turn is set by how fast the first stage
@@ -143,10 +146,20 @@ Profile run time (at most 5 minutes of CPU time a corner)
    ff_cold and 418 s at ss_cold with the first-release comparators (``signoff sim`` profile, beside
    other runs), against 1073, 800, 1250 and 813 s before, 28 of 28 at every corner.
 
+With the redesigned comparators and the refresh held until comp_lo releases (no delay cells), the
+bench takes 299.5 s of CPU time at tt, 281.7 s at ss_hot, 324.3 s at ff_cold and 318.0 s at ss_cold,
+two corners at a time on an otherwise idle machine (``signoff sim`` profile under ``/usr/bin/time``,
+commit 170e4b9), 28 of 28 at every corner. ff_cold and ss_cold stay above the 5 minutes by 8% and
+6% (signoff/pending).
+
 First range-B period after range A (plate_leak_first_b at most 1.5%)
 --------------------------------------------------------------------
 1. Fixed refresh pulse of two kit delay cells: 1.81% at ss_hot and 1.91% at ff_cold, 110 C
    (``signoff sim`` plate_leak, extracted core).
 2. Refresh held until comp_lo releases: 0.95% at ss_hot and 1.20% at ff_cold, but the model bench
    stopped at ss_hot and ff_cold on an extra crossing in its delay run.
-3. The same refresh, with the model's delay run timing each crossing from the start of its own edge.
+3. The same refresh, with the model's delay run timing each crossing from the start of its own edge:
+   0.56% at ss_hot and 0.79% at ff_cold (``signoff run`` of commit dcd5154 in CI, plate_leak, 110 C),
+   with range_step at 1.72 to 1.99% and the model's agreement within 0.62%.
+
+The row is met.

@@ -71,7 +71,7 @@ and back, 28 steps in all. The profile lasts 112 clocks (about 28 us in range A)
 low dither_en returns both arrays to code 0 at the next clock. A low en stops the clock and resets
 the controller at once.
 
-Each array code n changes the ramp current by n units of about 44 nA. The period is
+Each array code n changes the ramp current by n units of about 42 nA. The period is
 
     T = 2·C·R_w·(I_lad / I_osc) + 4·t_d
 
@@ -91,7 +91,7 @@ parameters from block runs at the same corner. A row that runs at tt only is emp
 corners, and rows with 30 mismatch samples give their worst sample.
 
 .. begin table from scripts/datasheet_table.py
-.. Written from the signoff run of commit 582a759 in CI on a clean clone; rerun the script rather than edit.
+.. Written from the signoff run of commit dcd5154 in CI on a clean clone; rerun the script rather than edit.
 
 .. list-table::
    :header-rows: 1
@@ -122,58 +122,58 @@ corners, and rows with 30 mismatch samples give their worst sample.
      - profile
    * - Centre frequency, range A, code 0
      - 3.2 to 4.8 MHz
-     - 3.911
-     - 3.293
-     - 4.667
-     - 3.313
+     - 3.897
+     - 3.278
+     - 4.655
+     - 3.284
      - transistors
      - freq_a
    * - Centre frequency, range B, code 0
      - 0.8 to 1.2 MHz
-     - 0.982
-     - 0.827
-     - 1.173
-     - 0.822
+     - 0.978
+     - 0.82
+     - 1.179
+     - 0.814
      - transistors
      - freq_b
    * - Peak deviation at code +7, range A
      - 2 to 3 %
-     - 2.704
-     - 2.563
-     - 2.823
-     - 2.614
+     - 2.695
+     - 2.616
+     - 2.751
+     - 2.67
      - transistors
      - freq_a
    * - Peak deviation at code -7, range A
      - 2 to 3 %
-     - 2.743
-     - 2.721
-     - 2.812
-     - 2.728
+     - 2.685
+     - 2.637
+     - 2.722
+     - 2.664
      - transistors
      - freq_a
    * - Peak deviation at code +7, range B
      - 2 to 3 %
-     - 2.827
-     - 2.739
-     - 2.939
-     - 2.774
+     - 2.787
+     - 2.723
+     - 2.84
+     - 2.76
      - transistors
      - freq_b
    * - Peak deviation at code -7, range B
      - 2 to 3 %
-     - 2.819
-     - 2.762
-     - 2.909
-     - 2.769
+     - 2.774
+     - 2.741
+     - 2.807
+     - 2.751
      - transistors
      - freq_b
    * - Steering-array step DNL, worst of 14 steps
      - at most 0.5 LSB
-     - 0.204
-     - 0.166
-     - 0.226
-     - 0.24
+     - 0.0984
+     - 0.0817
+     - 0.108
+     - 0.115
      - transistors
      - dnl
    * - Steering-array steps against the commanded direction
@@ -186,7 +186,7 @@ corners, and rows with 30 mismatch samples give their worst sample.
      - dnl
    * - RMS period jitter, range A (estimate from .noise)
      - at most 0.06 %
-     - 0.067
+     - 0.0473
      - 
      - 
      - 
@@ -194,7 +194,7 @@ corners, and rows with 30 mismatch samples give their worst sample.
      - jitter
    * - RMS period jitter, range B (estimate from .noise)
      - at most 0.06 %
-     - 0.065
+     - 0.0402
      - 
      - 
      - 
@@ -202,7 +202,7 @@ corners, and rows with 30 mismatch samples give their worst sample.
      - jitter
    * - RMS period jitter, range A, stretch (estimate from .noise)
      - at most 0.03 %
-     - 0.067
+     - 0.0473
      - 
      - 
      - 
@@ -210,7 +210,7 @@ corners, and rows with 30 mismatch samples give their worst sample.
      - jitter
    * - RMS period jitter, range B, stretch (estimate from .noise)
      - at most 0.03 %
-     - 0.065
+     - 0.0402
      - 
      - 
      - 
@@ -218,7 +218,7 @@ corners, and rows with 30 mismatch samples give their worst sample.
      - jitter
    * - Frequency change over 1.08 to 1.32 V, range A
      - at most 1 %
-     - 0.565
+     - 0.856
      - 
      - 
      - 
@@ -226,7 +226,7 @@ corners, and rows with 30 mismatch samples give their worst sample.
      - supply
    * - Supply current at 1.2 V, range A
      - at most 200 uA
-     - 151.7
+     - 175.9
      - 
      - 
      - 
@@ -234,7 +234,7 @@ corners, and rows with 30 mismatch samples give their worst sample.
      - supply
    * - Centre-frequency drift over -20 to 110 C, range A, stretch
      - at most 3 %
-     - 0.831
+     - 0.587
      - 
      - 
      - 
@@ -242,42 +242,42 @@ corners, and rows with 30 mismatch samples give their worst sample.
      - tempco
    * - Reference loop phase margin
      - at least 60 deg
-     - 74.15
-     - 77.82
-     - 71.12
-     - 76.43
+     - 72.7
+     - 76.17
+     - 69.83
+     - 75.59
      - transistors
      - ota
    * - Enable to fourth output rising edge, range A
      - at most 5 us
-     - 2.918
-     - 3.547
-     - 2.393
-     - 3.518
+     - 2.669
+     - 3.247
+     - 2.187
+     - 3.236
      - transistors
      - startup
    * - Fundamental peak below the unmodulated tone, 9 kHz RBW, range A, 32 clocks per step (model)
      - at least 8 dB
-     - 8.13
-     - 6.735
-     - 9.492
-     - 6.82
+     - 8.135
+     - 6.757
+     - 9.511
+     - 6.815
      - model
      - model
    * - Model against transistors, centre frequency, range A
      - at most 2 %
-     - 0.169
-     - 0.392
-     - 0.174
-     - 0.232
+     - 0.349
+     - 0.337
+     - 0.314
+     - 0.622
      - model against transistors
      - model
    * - Model against transistors, centre frequency, range B
      - at most 2 %
-     - 0.26
-     - 0.338
-     - 0.251
-     - 0.245
+     - 0.0385
+     - 0.121
+     - 0.0226
+     - 0.0159
      - model against transistors
      - model
    * - Controller bench failures
@@ -339,13 +339,73 @@ corners, and rows with 30 mismatch samples give their worst sample.
 
 .. end table from scripts/datasheet_table.py
 
-The jitter figures are estimates from a .noise run, in which the comparators give 0.058% and the
-ramp current and ladder window together 0.034% in range A. They miss the 0.06% of the
-specification after three recorded attempts (doc/attempts.rst). After en and after a change to
-range A the frequency settles over about 13 periods, as the C_B plate's reference settles, and reads
-up to about 1.3% off in the first of them. The reference current reads 1.3 to 1.5% below
-Vref/R_ref over the corners (ota). The centre frequency does not depend on it, because R_ref
-cancels.
+The jitter figures are estimates from a .noise run, in which the comparators give 0.034% and the
+ramp current and ladder window together 0.033% in range A (0.035% and 0.019% in range B). The
+comparator term refers each comparator's noise to its first-stage output. comp_lo's first stage is
+about as slow as its turn, and a seeded white-noise transient at tt reads its noise at the trips 1.4
+times the .noise figure, so you should expect about 0.050% in range A at tt. After en and after a
+change to range A the frequency settles over about 13 periods, as the C_B plate's reference
+settles, and reads up to about 1.3% off in the first of them. The reference current lies within
+0.25% of Vref/R_ref over the corners (ota). The centre frequency does not depend on it, because
+R_ref cancels.
+
+The project's own rows add the turn delays of both comparators, from the model bench's fit at the
+slope of code 0, and jitter at the outer corners, from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - comp_hi turn delay, range A (ns)
+     - 4 at tt, 6 elsewhere
+     - 3.31
+     - 4.23
+     - 2.73
+     - 3.88
+   * - comp_hi turn delay, range B (ns)
+     - 4 at tt, 6 elsewhere
+     - 4.34
+     - 5.37
+     - 3.51
+     - 5.52
+   * - comp_lo turn delay, range A (ns)
+     - 4 at tt, 6 elsewhere
+     - 4.63
+     - 6.01
+     - 3.81
+     - 5.01
+   * - comp_lo turn delay, range B (ns)
+     - 4 at tt, 6 elsewhere
+     - 5.81
+     - 7.62
+     - 4.71
+     - 6.68
+   * - Largest delay change over 1.08 to 1.32 V (ns)
+     - 0.25
+     - 0.235
+     - 0.350
+     - 0.171
+     - 0.343
+   * - Jitter, range A (%, estimate from .noise)
+     - 0.06 (stretch outside tt)
+     - 0.047
+     - 0.057
+     - 0.042
+     -
+   * - Jitter, range B (%, estimate from .noise)
+     - 0.06 (stretch outside tt)
+     - 0.040
+     - 0.052
+     - 0.033
+     -
+
+The turn delays above 4 ns at tt and above 6 ns at ss_hot and ss_cold, and the delay change at the
+slow corners, miss the design's own budget and stand in signoff/pending.
 
 Emission
 --------
@@ -404,7 +464,7 @@ dfdff42, model bench at every corner, drawn by ``measure/plot_datasheet.py``).
    :alt: Mean frequency of each step of one profile at tt
 
 Mean frequency of each of the 28 scored steps in range A at tt with 4 clocks per step, on
-transistors (``signoff run`` of commit 582a759, profile, tt, extracted core). It is made by
+transistors (``signoff run`` of commit dcd5154, profile, tt, extracted core). It is made by
 ``measure/plot_profile.py`` from the profile's step table (``make profile-plot``).
 
 .. image:: startup_tt.png

@@ -11,6 +11,8 @@ Signal path
 -----------
 The reference (``ref``) forces 0.30 V across R_ref (30 kOhm of rppd) with a PMOS-input OTA and a wide
 NMOS pass device in weak inversion, and mirrors the 10 uA into the PMOS diode that sets ``pbias``.
+Self-biased NMOS cascodes on the OTA's mirror load hold both halves of the pair at the pass gate's
+drain voltage, so Iref lies within 0.25% of Vref/R_ref over the corners.
 The bias cell (``bias``) copies ``pbias`` through one RC-filtered gate line (100 kOhm, 1 pF) into the
 ladder (I_lad) and into the shared node (I_osc), so that the noise of the two is common. It also
 makes ``nbias`` for the comparator tails, the two unit bias lines of the arrays and two cascode

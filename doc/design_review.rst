@@ -5,7 +5,7 @@ This table follows every finding of the plan's review (DR1 to DR13), of the seco
 plan (R2-1 to R2-4) and of the three reviews of the changed plan (R3-1 to R3-4, R4-1 to R4-3 and
 R5-1) through the design, the findings of the review of the first release (FR1 to FR9) and those of the review of the changed
 plan of the second release (R6-1 to R6-6) and of the review of the drawn release and its changed
-plan (SR1 to SR5, PR1, PR2). A
+plan (SR1 to SR5, PR1, PR2), and those of the review of the comparator redesign (R7-1 to R7-7). A
 bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
 
 .. list-table::
@@ -319,12 +319,13 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - yes
      - Own solver options (reltol 3e-4, 5 ns maximum step) and an end 700 ns after the scored steps
        are complete. The delay cells of the old refresh pulse, which switched on both edges of dir,
-       are gone
-     - profile at every corner, its CPU time in the README
+       are gone. The bench takes 282 to 324 s of CPU time a corner on an idle machine, above 5 minutes
+       at ff_cold and ss_cold (signoff/pending)
+     - profile at every corner, its time in the README
    * - SR5
      - Emission at tt held 0.13 dB over 8 dB, on range A raised as far as range B allows
      - no
-     - Not met beyond 8.17 dB. With the shorter turns both ranges sit nearer each other, but range B
+     - Not met beyond 8.13 dB. With the shorter turns both ranges sit nearer each other, but range B
        still reads about 0.1 point above range A at every corner
      - model (emi_reduction)
    * - PR1
@@ -340,6 +341,58 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - The row is recentred on the extracted ratio of the new core, 4.26 to 4.32 over the corners, as
        4.19 to 4.39, a band no wider than before
      - signoff/core.toml (ramp_ratio)
+   * - R7-1
+     - The turn delays miss their own rows: comp_hi 4.34 ns in range B and comp_lo 4.63 and 5.81 ns at
+       tt against 4 ns, and comp_lo 6.01 and 7.62 ns at ss_hot against 6 ns. comp_lo's first stage has
+       its pole at 41 MHz (3.9 ns) at tt
+     - yes
+     - Not met after three attempts. The 1 um mirror loads that hold comp_lo's offset within the match
+       rows hold its first stage (doc/attempts.rst, signoff/pending)
+     - model (turn delay rows, every corner)
+   * - R7-2
+     - The delays' change over 1.08 to 1.32 V reads 0.342 ns at ss_hot (comp_lo) and 0.352 ns at
+       ss_cold (comp_hi), against 0.25 ns, while the row was held at tt only
+     - yes
+     - The row now runs at every corner, and the slow corners stand in signoff/pending. The output
+       inverters' thresholds follow the supply
+     - delay (turn_delay_supply, every corner)
+   * - R7-3
+     - The supply bench scored the larger of the two half-swings from 1.2 V, 0.566% at tt, while the
+       frequency changes by 0.859% across 1.08 to 1.32 V
+     - yes
+     - The bench now scores the highest less the lowest of the three frequencies over the nominal
+     - supply at tt
+   * - R7-4
+     - The discharge sink has no cascode, so its current falls 7.0% at tt and 8.7% at ff_cold from
+       0.66 V to V_L and follows the supply, and the ladder copy is not cascoded either
+     - no
+     - Not fixed. At V_L = 0.25 V a cascode would leave the sink almost no headroom at ss_cold, and the
+       model integrates the currents over the window. It uses most of the supply budget that the
+       plan leaves to the mirrors (signoff/pending, fsupply_margin)
+     - supply at tt, model (currents at three ramp levels)
+   * - R7-5
+     - With en low the guard read ready = NOT hi, so it stood open before en rose (read on the tree
+       before the R6-5 fix)
+     - no
+     - Fixed by R6-5: the NAND2B of hi and en holds ready low while en is low, 0.6 uV in the startup
+       deck with the guard probed at tt
+     - startup (restart row, every corner), ``make crossings`` (ff_wcs_cold)
+   * - R7-6
+     - The jitter estimate's comparator term reads comp_lo low, because its first stage time constant
+       (3.9 ns) is as long as its turn delay. A seeded white-noise transient at tt with the density
+       that .noise implies read comp_lo at 161 uV rms at its trips (95% interval 128 to 216 uV) against
+       the bench's 113 uV, and comp_hi at 101 uV against 119 uV, which puts jitter_a near 0.050%
+       instead of 0.047%
+     - yes
+     - Not fixed in the bench. The datasheet states the time-domain figure beside the estimate, and
+       the 0.06% row holds with it (signoff/pending, jitter_comparator_band)
+     - jitter at tt
+   * - R7-7
+     - cells/core.sp gave C_A's and C_B's units as 17.1 and 17.5 um while the instances are 15.1 and
+       15.3 um
+     - no
+     - Comments corrected
+     - LVS of signoff/core.toml compares every capacitor's size
 
 The first review of the changed plan also worked through start-up at ss_cold (3.47 us), the C_B ratio
 (4·f_B/f_A of 1.006 at ss_hot and 1.000 at ss_cold), the correlation from the shared gate line
@@ -370,3 +423,11 @@ come from its own signoff runs of startup, range_step and plate_leak and from ce
 runs with ideal bias, and are not repeated in CI. comp_hi's pair at ss_hot is marginal (Vds 0.164 V
 against a Vdsat of 0.176 V with V_H at 0.66 V).
 
+The review of the comparator redesign also worked through the headroom of comp_hi's pair and tail at
+ss_hot and ss_cold with V_H at 1.08 V (77 and 136 mV above their saturation voltages), comp_lo's
+tail and pair at V_L near 0.25 V (50 and 73 mV at ss_hot), the charge source 40 mV above V_H at
+ss_hot (0.6% below its current at V_L), start-up at tt, ss_cold and ff_wcs_cold (2.66 to 3.23 us),
+the tap kicks in range A at ss_cold (1 to 2 mV) and the supply current at tt (176.5 uA), and found
+no fault in them. Those figures come from its own runs on the schematic with the extracted core. It
+did not run start-up at ff_cold and ss_hot, the comparator noise in range B in the time domain, the
+reference, the mismatch benches, the deviation rows, range_step or plate_leak.

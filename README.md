@@ -52,57 +52,92 @@ extracted layouts. The design is described in [doc/design.rst](doc/design.rst), 
 
 ## Results
 
-Every figure below comes from the `signoff run` of the circuit at commit 582a759, run by `.ci/run`
-on a clean clone (later commits change documents, the datasheet table writer and its tests only).
-The timing core, steer_src and steer_snk are simulated from their extracted layouts and every other
-cell from its schematic with estimated wire loads. The bench named is a bench of that run. The
-corners are tt (1.2 V, 25 C), ss_hot, ff_cold and ss_cold, and where a row runs at every corner, the
-range over the four corners is given. [doc/datasheet.rst](doc/datasheet.rst) gives every row of the
-specification at each corner.
+Every figure below comes from the `signoff run` of the circuit at commit 170e4b9, run by `.ci/run`
+on a clean clone (later commits change the pending list and documents only, and the run of commit
+dcd5154 gave exactly the same figures). The timing core,
+steer_src and steer_snk are simulated from their extracted layouts and every other cell from its
+schematic with estimated wire loads. The bench named is a bench of that run. The corners are tt
+(1.2 V, 25 C), ss_hot, ff_cold and ss_cold, and where a row runs at every corner, the range over the
+four corners is given. [doc/datasheet.rst](doc/datasheet.rst) gives every row of the specification
+at each corner.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | profile_typical, steps right | at least 28 | 28 of 28 | tt | profile |
 | profile_corners | at least 28 | 28 at every corner | all | profile |
-| fcenter_a | 3.2 to 4.8 MHz | 3.293 (ss_hot) to 4.667 (ff_cold), 3.911 at tt | all | freq_a |
-| fcenter_b | 0.8 to 1.2 MHz | 0.822 (ss_cold) to 1.173 (ff_cold), 0.982 at tt | all | freq_b |
-| deviation_a_up, deviation_a_down | 2.0 to 3.0% | 2.56 to 2.82%, 2.70 and 2.74% at tt | all | freq_a |
-| deviation_b_up, deviation_b_down | 2.0 to 3.0% | 2.74 to 2.94% (ff_cold), 2.83 and 2.82% at tt | all | freq_b |
-| dnl | at most 0.5 LSB | 0.240 LSB (ss_cold), worst of 30 mismatch samples at each corner | all | dnl |
+| fcenter_a | 3.2 to 4.8 MHz | 3.278 (ss_hot) to 4.655 (ff_cold), 3.897 at tt | all | freq_a |
+| fcenter_b | 0.8 to 1.2 MHz | 0.814 (ss_cold) to 1.179 (ff_cold), 0.978 at tt | all | freq_b |
+| deviation_a_up, deviation_a_down | 2.0 to 3.0% | 2.62 to 2.75%, 2.70 and 2.69% at tt | all | freq_a |
+| deviation_b_up, deviation_b_down | 2.0 to 3.0% | 2.72 to 2.84% (ff_cold), 2.79 and 2.77% at tt | all | freq_b |
+| dnl | at most 0.5 LSB | 0.115 LSB (ss_cold), worst of 30 mismatch samples at each corner | all | dnl |
 | dnl_direction | 0 | 0 in every sample | all | dnl |
-| jitter_a (estimate) | at most 0.06% | **0.067%, missed** | tt | jitter |
-| jitter_b (estimate) | at most 0.06% | **0.065%, missed** | tt | jitter |
-| fsupply_a | at most 1.0% | 0.56% | tt | supply |
-| idd_a | at most 200 uA | 151.7 uA | tt | supply |
-| fdrift_temp (stretch) | at most 3.0% | 0.83% | tt | tempco |
-| ota_phase_margin | at least 60 deg | 71.1 (ff_cold) to 77.8 deg | all | ota |
-| startup | at most 5 us | 2.39 to 3.55 us (ss_hot) | all | startup |
-| emi_reduction (model) | at least 8 dB | 8.13 at tt and 9.49 at ff_cold, **6.74 at ss_hot and 6.82 at ss_cold, missed** | all | model |
-| model_agreement_a (model against transistors) | at most 2% | 0.17 (tt) to 0.39% (ss_hot) | all | model |
-| model_agreement_b (model against transistors) | at most 2% | 0.25 (ss_cold) to 0.34% (ss_hot) | all | model |
+| jitter_a (estimate) | at most 0.06% | 0.047% | tt | jitter |
+| jitter_b (estimate) | at most 0.06% | 0.040% | tt | jitter |
+| fsupply_a | at most 1.0% | 0.86% across 1.08 to 1.32 V | tt | supply |
+| idd_a | at most 200 uA | 175.9 uA | tt | supply |
+| fdrift_temp (stretch) | at most 3.0% | 0.59% | tt | tempco |
+| ota_phase_margin | at least 60 deg | 69.8 (ff_cold) to 76.2 deg | all | ota |
+| startup | at most 5 us | 2.19 to 3.25 us (ss_hot) | all | startup |
+| emi_reduction (model) | at least 8 dB | 8.13 at tt and 9.51 at ff_cold, **6.76 at ss_hot and 6.82 at ss_cold, missed** | all | model |
+| model_agreement_a (model against transistors) | at most 2% | 0.31 (ff_cold) to 0.62% (ss_cold) | all | model |
+| model_agreement_b (model against transistors) | at most 2% | 0.02 (ss_cold) to 0.12% (ss_hot) | all | model |
 | ctrl_bench, ctrl_reset | 0 | 0 and 0 | tt | ctrl (Icarus Verilog) |
 | flow_violations | 0 | 0 | tt | flow (OpenROAD) |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 8.273 and 0.567 ns | tt | flow |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 9.273 and 0.205 ns | tt | flow |
-| range_step_settle (own row) | at most 5% | 1.38 to 1.90% (ff_cold) | all | range_step |
-| plate_leak_first_b (own row) | at most 2% | 1.81 (ss_hot) and 1.91% (ff_cold), at 110 C | ss_hot, ff_cold | plate_leak |
-| unit_share_src, unit_share_snk (own rows) | 0.25 to 0.55% | 0.423 to 0.453% | all | dnl |
-| match_offset_hi, match_offset_lo (own rows) | -6.2 to 6.2 mV | -5.35 to 2.03 mV and -4.77 to 5.77 mV, 30 samples | all | match |
-| match_period at each corner (own rows) | nominal ±2.5% | within 2.35% of each corner's nominal, 30 samples | all | match |
+| range_step_settle (own row) | at most 5% | 1.72 to 1.99% (ff_cold) | all | range_step |
+| restart (own row) | at most 5 us | 2.09 to 3.10 us (ss_hot) after 200 ns of en low | all | startup |
+| plate_leak_first_b (own row) | at most 1.5% | 0.56 (ss_hot) and 0.79% (ff_cold), at 110 C | ss_hot, ff_cold | plate_leak |
+| unit_share_src, unit_share_snk (own rows) | 0.25 to 0.55% | 0.411 to 0.427% | all | dnl |
+| match_offset_hi, match_offset_lo (own rows) | -6.2 to 6.2 mV | -3.34 to 3.22 mV and -5.36 to 4.18 mV, 30 samples | all | match |
+| match_period at each corner (own rows) | nominal ±2.5% | within 2.1% of each corner's nominal, 30 samples | all | match |
+| turn_delay_hi_a, turn_delay_hi_b (own rows, model bench fit) | at most 4 ns at tt | 3.31 ns and **4.34 ns, missed** | tt | model |
+| turn_delay_lo_a, turn_delay_lo_b (own rows) | at most 4 ns at tt | **4.63 and 5.81 ns, missed** | tt | model |
+| turn delays at every corner (own rows) | at most 6 ns | comp_hi 2.73 to 5.52 ns, comp_lo 3.81 to **7.62 ns (ss_hot), missed** | all | model |
+| turn_delay_supply (own row) | at most 0.25 ns per crossing | 0.171 (ff_cold) and 0.235 ns (tt), **0.35 (ss_hot) and 0.34 ns (ss_cold), missed** | all | delay |
+| comp_lo_tail_margin (own row) | at least 0 mV | 51 (ss_hot) to 116 mV | all | delay |
+| jitter_a_corners, jitter_b_corners (own stretch rows) | at most 0.06% | 0.042 and 0.033% at ff_cold, 0.057 and 0.052% at ss_hot | ss_hot, ff_cold | jitter |
 
-The run ends with SIGNOFF OPEN. The jitter rows are missed after three attempts, and emi_reduction
-at ss_hot and ss_cold after three attempts and an analysis that shows it out of reach at their
-centre frequencies (see [doc/attempts.rst](doc/attempts.rst)). They and the project's own open
-items stand in [signoff/pending](signoff/pending). The four faults of the configuration are caught:
-a unit missing from the unit order of the layout script (dnl reads 0.96 to 1.22 LSB), a sink unit
-feed of twice its width in the bias cell (unit_share_snk reads 0.79 to 0.81%), the plate switch of
-the latch driven from the range register's Q instead of QN (model_agreement_a reads 297 to 304%)
-and a controller that turns at code 6 (ctrl_bench, 5930 failures).
+The run ends with SIGNOFF OPEN. The turn delays are missed after three attempts (see
+[doc/attempts.rst](doc/attempts.rst)), and emi_reduction at ss_hot and ss_cold after three attempts
+and an analysis that shows it out of reach at their centre frequencies. signoff reads the locked
+row's out_of_reach records as file names and reports it as an error, so it stands in the pending
+list with a reason that starts with "tool:". These and the project's own open items stand in
+[signoff/pending](signoff/pending). The jitter estimate refers each comparator's noise to its first
+stage output, and a seeded white-noise transient puts comp_lo's noise at its trips 1.4 times that
+figure, which would read jitter_a near 0.050% (doc/design_review.rst, R7-6). The four faults of the
+configuration are caught: a unit missing from the unit order of the layout script (dnl reads 0.96
+to 1.10 LSB), a sink unit feed of twice its width in the bias cell (unit_share_snk reads 0.77 to
+0.78%), the plate switch of the latch driven from the range register's Q instead of QN
+(model_agreement_a reads 296 to 306%) and a controller that turns at code 6 (ctrl_bench, 5930
+failures).
 
-The model bench took 203 to 271 s a corner in that run, beside the other benches, and 2 min 24 s
-with 3 min 32 s of CPU time at tt on an otherwise quiet machine. Its fault reran it at every corner
-in 403 s. The whole `.ci/run` took 2841 s on 8 cores, above the 30 minutes that CI aims at, because
-the profile bench alone ran 24 to 35 minutes a corner beside the others (doc/design_notes.rst).
+The whole `.ci/run` took 1334 s on 8 cores (1690 s for commit dcd5154, beside other runs).
+The table gives the wall time of each bench at each corner in the run of commit 170e4b9, beside the
+other benches, from the times of its run folder (for the mismatch benches, the sum over their
+samples and the nominal run). The faults reran their rows at every corner in 207 s.
+
+| Bench | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| profile | 310 s | 298 s | 326 s | 323 s |
+| freq_a | 171 s | 138 s | 196 s | 156 s |
+| freq_b | 202 s | 185 s | 218 s | 187 s |
+| dnl (31 runs) | 26 s | 21 s | 29 s | 26 s |
+| match (30 runs) | 180 s | 197 s | 200 s | 203 s |
+| jitter | 90 s | 99 s | 85 s | |
+| supply | 742 s | | | |
+| tempco | 294 s | | | |
+| ota | 1 s | 1 s | 1 s | 1 s |
+| startup | 117 s | 92 s | 144 s | 119 s |
+| range_step | 212 s | 173 s | 248 s | 184 s |
+| plate_leak (110 C) | | 162 s | 196 s | |
+| delay | 114 s | 115 s | 140 s | 132 s |
+| model | 109 s | 97 s | 124 s | 95 s |
+| flow | 87 s | | | |
+
+The profile bench takes 299.5 s of CPU time at tt, 281.7 s at ss_hot, 324.3 s at ff_cold and
+318.0 s at ss_cold when two corners run at a time on an otherwise idle machine (`signoff sim` profile
+under `/usr/bin/time`, commit 170e4b9), so `make profile` takes about 5 minutes.
 
 The drawn cells have their own configurations, each of kind analog with one row on that cell alone,
 and each ended with SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched and the
@@ -110,7 +145,7 @@ extracted netlist simulated.
 
 | Configuration | Row | Figure |
 |---|---|---|
-| signoff/core.toml | ramp_ratio, ramp capacitance of range B over range A (4.3 to 4.5) | 4.38 to 4.43 |
+| signoff/core.toml | ramp_ratio, ramp capacitance of range B over range A (4.19 to 4.39) | 4.26 to 4.32 |
 | signoff/steer_src.toml | src_steps_wrong (0) | 0, and the layout fault is refused by LVS |
 | signoff/steer_snk.toml | snk_steps_wrong (0) | 0 |
 
@@ -165,8 +200,8 @@ Run the tests of the measurement code:
 
 The whole sign-off of the models configuration is `make signoff`. `.ci/run` runs set-up, draws the
 layout, runs the own kit-rule checks and the tests, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. On a clean clone of commit 582a759 with an empty HOME,
-`.ci/run` took 2841 s on 8 cores.
+`signoff/` and prints `signoff/pending`. On a clean clone of commit 170e4b9 with an empty HOME,
+`.ci/run` took 1334 s on 8 cores and ended with SIGNOFF OPEN.
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand in
 `signoff/pending`, the run ends with SIGNOFF OPEN.
@@ -181,14 +216,14 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand
 | `test` | the unit tests of the measurement code |
 | `profile` | the profile bench at tt and its plot |
 | `profile-plot` | rewrites `doc/profile_tt.png` from a profile step table (`PROFILE_CSV=...`) |
-| `segment` | a DC sweep of one R_w segment at tt, ss_hot and ff_cold |
+| `segment` | a DC sweep of one R_w segment at tt, ss_hot and ff_cold (signoff 1.6c refuses it, because its deck sets no supply) |
 | `ladder` | rewrites `cells/ladder.sp` from `scripts/ladder.py` |
 | `bench-NAME` | one bench at one corner, for example `make bench-delay CORNER=ss_cold` |
 | `layout` | draws the timing core and both steering arrays into `build/layout/` |
 | `layout-plot` | rewrites `doc/layout_core.png` from the drawn core |
 | `kit-rules` | the own checks of LU.b and of the spacing beside wide lines on the drawn cells |
 | `crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI |
-| `mismatch` | freq_a with 8 fixed seeds at ss_hot and ff_cold, outside CI |
+| `mismatch` | freq_a and freq_b with 8 fixed seeds at ss_hot and ff_cold, with every seed's figures in a table, outside CI |
 | `flow` | takes the controller through the stock OpenROAD flow to a routed block and prints its violations and slacks |
 | `model-runs` | the model bench at every corner and the start-up bench at tt, into `build/plots/` |
 | `datasheet-plots` | rewrites `doc/freq_code.png`, `doc/spectrum_tt.png` and `doc/startup_tt.png` from those runs |
