@@ -126,6 +126,148 @@ low, and that crossing reads 2.76% up and 2.74% down with a start-up of 3.10 us.
 
 Mismatch against the centre frequency
 -------------------------------------
-``make mismatch`` runs freq_a with 8 fixed seeds at ss_hot and ff_cold, the two corners nearest the
-limits of fcenter_a. At commit 5144abd (extracted core) fcenter_a read 3.236 to 4.726 MHz over the
-16 seeds, inside 3.2 to 4.8 MHz, and the deviation 2.34 to 2.74% up and 2.49 to 2.72% down.
+``make mismatch`` runs freq_a and freq_b with 8 fixed seeds at ss_hot and ff_cold, the two corners
+nearest the limits of the centre frequency, and prints every run. The table gives that run on the
+circuit of commit 170e4b9 (extracted core and arrays, every other cell from its schematic), the
+nominal run of each corner first. Every seed meets the specification's rows. Mismatch moves the
+centre frequency down by about 1.2% on average at ss_hot, so range A reads 3.205 MHz and range B
+0.801 MHz on seed 5 there, 0.2% inside their limits, while ff_cold keeps 2.0% of margin. Range B's
+deviation reaches 2.88% at ff_cold on seed 6, above the 2.85% that the margins of this release aim
+at and 0.12 points below the 3.0% ceiling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - fcenter_a (MHz)
+     - fcenter_b (MHz)
+     - dev A up (%)
+     - dev A down (%)
+     - dev B up (%)
+     - dev B down (%)
+   * - ss_hot
+     - 3.278
+     - 0.8203
+     - 2.616
+     - 2.637
+     - 2.723
+     - 2.741
+   * - ff_cold
+     - 4.655
+     - 1.179
+     - 2.751
+     - 2.722
+     - 2.84
+     - 2.807
+   * - ss_hot sample 1
+     - 3.213
+     - 0.803
+     - 2.628
+     - 2.652
+     - 2.733
+     - 2.757
+   * - ss_hot sample 2
+     - 3.263
+     - 0.8169
+     - 2.605
+     - 2.645
+     - 2.712
+     - 2.751
+   * - ss_hot sample 3
+     - 3.22
+     - 0.8049
+     - 2.64
+     - 2.651
+     - 2.747
+     - 2.757
+   * - ss_hot sample 4
+     - 3.227
+     - 0.8066
+     - 2.623
+     - 2.634
+     - 2.728
+     - 2.736
+   * - ss_hot sample 5
+     - 3.205
+     - 0.8012
+     - 2.617
+     - 2.678
+     - 2.722
+     - 2.784
+   * - ss_hot sample 6
+     - 3.238
+     - 0.8097
+     - 2.646
+     - 2.661
+     - 2.754
+     - 2.765
+   * - ss_hot sample 7
+     - 3.254
+     - 0.8144
+     - 2.607
+     - 2.657
+     - 2.711
+     - 2.762
+   * - ss_hot sample 8
+     - 3.295
+     - 0.825
+     - 2.599
+     - 2.655
+     - 2.706
+     - 2.763
+   * - ff_cold sample 1
+     - 4.571
+     - 1.156
+     - 2.769
+     - 2.745
+     - 2.857
+     - 2.829
+   * - ff_cold sample 2
+     - 4.634
+     - 1.174
+     - 2.732
+     - 2.732
+     - 2.821
+     - 2.819
+   * - ff_cold sample 3
+     - 4.588
+     - 1.161
+     - 2.787
+     - 2.745
+     - 2.877
+     - 2.829
+   * - ff_cold sample 4
+     - 4.596
+     - 1.163
+     - 2.758
+     - 2.714
+     - 2.846
+     - 2.797
+   * - ff_cold sample 5
+     - 4.563
+     - 1.155
+     - 2.742
+     - 2.772
+     - 2.831
+     - 2.858
+   * - ff_cold sample 6
+     - 4.597
+     - 1.164
+     - 2.789
+     - 2.751
+     - 2.879
+     - 2.835
+   * - ff_cold sample 7
+     - 4.623
+     - 1.171
+     - 2.73
+     - 2.745
+     - 2.818
+     - 2.831
+   * - ff_cold sample 8
+     - 4.703
+     - 1.192
+     - 2.729
+     - 2.748
+     - 2.819
+     - 2.835

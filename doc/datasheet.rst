@@ -429,7 +429,7 @@ the reduction is only about 5 dB.
    :alt: Peak reading of the fundamental against receiver tuning, range A at tt
 
 The plot gives the peak reading against the receiver's tuning at tt (``make datasheet-plots`` on the
-circuit of commit dfdff42, model bench at tt, drawn by ``measure/plot_datasheet.py``).
+circuit of commit 170e4b9, model bench at tt, drawn by ``measure/plot_datasheet.py``).
 
 Model
 -----
@@ -458,7 +458,7 @@ Typical curves
 
 Frequency of each code in range A at every corner, the mean of the steps that hold each code in one
 profile of the model's clock at 32 clocks per step (``make datasheet-plots`` on the circuit of commit
-dfdff42, model bench at every corner, drawn by ``measure/plot_datasheet.py``).
+170e4b9, model bench at every corner, drawn by ``measure/plot_datasheet.py``).
 
 .. image:: profile_tt.png
    :alt: Mean frequency of each step of one profile at tt
@@ -470,7 +470,7 @@ transistors (``signoff run`` of commit dcd5154, profile, tt, extracted core). It
 .. image:: startup_tt.png
    :alt: en, clk_out and the ramp during start-up at tt
 
-Start-up from en in range A at tt (``make datasheet-plots`` on the circuit of commit dfdff42,
+Start-up from en in range A at tt (``make datasheet-plots`` on the circuit of commit 170e4b9,
 startup bench at tt, transistors). The
 first ramp runs in range B, so the first period is long, and range A follows from the second charge
 ramp.
