@@ -201,7 +201,8 @@ Run the tests of the measurement code:
 The whole sign-off of the models configuration is `make signoff`. `.ci/run` runs set-up, draws the
 layout, runs the own kit-rule checks and the tests, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`. On a clean clone of commit 170e4b9 with an empty HOME,
-`.ci/run` took 1334 s on 8 cores and ended with SIGNOFF OPEN.
+`.ci/run` took 1334 s on 8 cores and ended with SIGNOFF OPEN. The run of commit 1459590, which
+also rewrites the model testbench's parameters, gave the same figures in 1393 s.
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. While items stand in
 `signoff/pending`, the run ends with SIGNOFF OPEN.
