@@ -56,21 +56,11 @@ let flo = 8 / (l2 - l1)
 let fhi = 8 / (h2 - h1)
 
 * Change across the whole supply range, highest less lowest of the three over the nominal
-let fmax = fnom
-let fmin = fnom
-if flo > fmax
-  let fmax = flo
-end
-if fhi > fmax
-  let fmax = fhi
-end
-if flo < fmin
-  let fmin = flo
-end
-if fhi < fmin
-  let fmin = fhi
-end
-let fchange = 100 * (fmax - fmin) / fnom
+let f = vector(3)
+let f[0] = fnom
+let f[1] = flo
+let f[2] = fhi
+let fchange = 100 * (vecmax(f) - vecmin(f)) / fnom
 
 * Idle current over the same whole clocks at 1.2 V
 meas tran iavg avg i(vdd) from=t1 to=t2
