@@ -40,7 +40,7 @@ cw3 dirb vss 3f
 cw4 dir vss 8f
 cw5 rangeb vss 2f
 cw6 range_q vss 5f
-cw7 hiset vss 1f
-cw8 ready vss 2f
-cw9 readyb vss 1f
+cw7 ready vss 2f
+cw8 readyb vss 1f
+cw9 hiset vss 1f
 .ends latch
