@@ -126,14 +126,19 @@ low, and that crossing reads 2.76% up and 2.74% down with a start-up of 3.10 us.
 
 Mismatch against the centre frequency
 -------------------------------------
-``make mismatch`` runs freq_a and freq_b with 8 fixed seeds at ss_hot and ff_cold, the two corners
-nearest the limits of the centre frequency, and prints every run. The table gives that run on the
-circuit of commit 170e4b9 (extracted core and arrays, every other cell from its schematic), the
-nominal run of each corner first. Every seed meets the specification's rows. Mismatch moves the
-centre frequency down by about 1.2% on average at ss_hot, so range A reads 3.205 MHz and range B
-0.801 MHz on seed 5 there, 0.2% inside their limits, while ff_cold keeps 2.0% of margin. Range B's
-deviation reaches 2.88% at ff_cold on seed 6, above the 2.85% that the margins of this release aim
-at and 0.12 points below the 3.0% ceiling.
+``make mismatch`` runs freq_a and freq_b with 8 fixed seeds at ss_hot and ff_cold, the corners
+nearest range A's limits and range B's upper limit, and prints every run. In range B, ss_cold lies
+nearest the lower limit (0.814 MHz nominal in the signoff run of commit 170e4b9, against 0.820 MHz
+at ss_hot) and is not in this run. The table gives that run on the circuit of commit 170e4b9
+(extracted core and arrays, every other cell from its schematic), the nominal run of each corner
+first. Every seed of this run meets the specification's rows, but mismatch samples at the slow
+corners fall below 3.2 MHz (range A) and 0.8 MHz (range B): at ss_hot the 8 seeds move the centre
+frequency by -1.2% on average with a sigma of about 1%, against limits 2.4% below ss_hot's nominal
+in range A and 1.7% below ss_cold's in range B. Seed 5 reads 3.205 MHz and 0.801 MHz at ss_hot; its
+range B shift from ss_cold's nominal would give 0.795 MHz (arithmetic, not a run). At ff_cold the
+highest seed (8) stays 2.0% (range A) and 0.7% (range B) below the upper limits. Range B's deviation
+reaches 2.88% at ff_cold on seed 6, above the 2.85% that the margins of this release aim at and 0.12
+points below the 3.0% ceiling.
 
 .. list-table::
    :header-rows: 1

@@ -3,10 +3,12 @@ Design review
 
 This table follows every finding of the plan's review (DR1 to DR13), of the second review of the
 plan (R2-1 to R2-4) and of the three reviews of the changed plan (R3-1 to R3-4, R4-1 to R4-3 and
-R5-1) through the design, the findings of the review of the first release (FR1 to FR9) and those of the review of the changed
-plan of the second release (R6-1 to R6-6) and of the review of the drawn release and its changed
-plan (SR1 to SR5, PR1, PR2), and those of the review of the comparator redesign (R7-1 to R7-7). A
-bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every corner in CI.
+R5-1) through the design, the findings of the review of the first release (FR1 to FR9) and those of
+the review of the changed plan of the second release (R6-1 to R6-6) and of the review of the drawn
+release and its changed plan (SR1 to SR5, PR1, PR2), and those of the review of the comparator
+redesign (R7-1 to R7-7), and one finding on the mismatch documents (MR1). A bench named here is a
+``signoff`` bench of ``signoff/crane_dither.toml``. Unless a corner is named, it runs at every
+corner in CI.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +395,12 @@ bench named here is a ``signoff`` bench of ``signoff/crane_dither.toml``. Unless
      - no
      - Comments corrected
      - LVS of signoff/core.toml compares every capacitor's size
+   * - MR1
+     - The README's match_period row read as the period, and the mismatch page put ss_hot nearest
+       range B's lower limit, where ss_cold is nearer
+     - no
+     - Both corrected; ss_cold stays unrun
+     - none (documents)
 
 The first review of the changed plan also worked through start-up at ss_cold (3.47 us), the C_B ratio
 (4·f_B/f_A of 1.006 at ss_hot and 1.000 at ss_cold), the correlation from the shared gate line

@@ -26,7 +26,8 @@ SEED_TABLE = \
 
 .PHONY: mismatch
 
-# Run freq_a and freq_b with fixed seeds at the corners nearest the centre-frequency limits
+# Run freq_a and freq_b with fixed seeds at ss_hot and ff_cold, nearest range A's centre-frequency
+# limits and range B's upper one. Range B's lower limit lies nearest at ss_cold, which is not run.
 # Each run is a 13 us transient of the whole oscillator in range A, and a longer one in range B.
 # Both tables are printed even when a row misses, and the target then fails.
 mismatch: ctrl layout

@@ -90,7 +90,7 @@ at each corner.
 | plate_leak_first_b (own row) | at most 1.5% | 0.56 (ss_hot) and 0.79% (ff_cold), at 110 C | ss_hot, ff_cold | plate_leak |
 | unit_share_src, unit_share_snk (own rows) | 0.25 to 0.55% | 0.411 to 0.427% | all | dnl |
 | match_offset_hi, match_offset_lo (own rows) | -6.2 to 6.2 mV | -3.34 to 3.22 mV and -5.36 to 4.18 mV, 30 samples | all | match |
-| match_period at each corner (own rows) | nominal ±2.5% | within 2.12% of each corner's nominal, 30 samples | all | match |
+| match_period at each corner (own rows): ramp time, trip window over ramp current, without R_w and the turn delays | nominal ±2.5% | within 2.12% of each corner's nominal, 30 samples | all | match |
 | turn_delay_hi_a, turn_delay_hi_b (own rows, model bench fit) | at most 4 ns at tt | 3.31 ns and **4.34 ns, missed** | tt | model |
 | turn_delay_lo_a, turn_delay_lo_b (own rows) | at most 4 ns at tt | **4.63 and 5.81 ns, missed** | tt | model |
 | turn delays at every corner (own rows) | at most 6 ns | comp_hi 2.73 to 5.52 ns, comp_lo 3.81 to **7.62 ns (ss_hot), missed** | all | model |
