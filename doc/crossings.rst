@@ -134,7 +134,7 @@ at ss_hot) and is not in this run. The table gives that run on the circuit of co
 first. Every seed of this run meets the specification's rows, but mismatch samples at the slow
 corners fall below 3.2 MHz (range A) and 0.8 MHz (range B): at ss_hot the 8 seeds move the centre
 frequency by -1.2% on average with a sigma of about 1%, against limits 2.4% below ss_hot's nominal
-in range A and 1.7% below ss_cold's in range B. Seed 5 reads 3.205 MHz and 0.801 MHz at ss_hot; its
+in range A and 1.8% below ss_cold's in range B. Seed 5 reads 3.205 MHz and 0.801 MHz at ss_hot; its
 range B shift from ss_cold's nominal would give 0.795 MHz (arithmetic, not a run). At ff_cold the
 highest seed (8) stays 2.0% (range A) and 0.7% (range B) below the upper limits. Range B's deviation
 reaches 2.88% at ff_cold on seed 6, above the 2.85% that the margins of this release aim at and 0.12
